@@ -1,0 +1,101 @@
+=====================================
+arisematch design review of the plan
+=====================================
+
+1. Scope
+========
+
+The plan was read against the specification by reviewers who had no part in it. Each finding
+below was worked by hand through a concrete case, and the plan was changed before any circuit
+was drawn. No limit was eased. A later reading added two cases (S1 and S2), which were checked
+against the first-cut circuits.
+
+2. Findings
+===========
+
+The findings are listed in the table below with the case that fails, its severity, the fix, and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The replica raced only on accepted searches, so SAE never fired during calibration and
+       every trim ended at 0, 31 or unknown. Racing the word sources instead pushed 320 uA
+       through the cal gates into the 500 ohm vref source.
+     - breaks function
+     - The replica races on clk and (accepted or cal). Word sources stay in their sinks and the
+       word precharge stays off while cal is high, so the cal gate carries no DC current.
+     - macro bench trim codes and the own row trim_centre; residual_offset
+   * - R2
+     - The macro deck cost three to five times its CPU budget and ran past the 30 min run limit.
+     - breaks rows
+     - KLU, Gear integration at the default tolerance, a 50 ps maximum step (measured at
+       27 points per ns on one word), and 60 min for the macro bench. Faults aim at short
+       benches only.
+     - recorded CPU time of each macro run and of the whole CI run (README)
+   * - R3
+     - Search delay counted from a key edge in the low phase came to 4.6 ns, and 125 C had no
+       timing budget.
+     - breaks rows
+     - key and kc change at the launching edge, and delay is measured from it. se and the
+       write inputs change after the falling edge, because the search gate latches them
+       while clk is low.
+     - search_delay_cold, search_delay_hot (pending until the latch is drawn)
+   * - R4
+     - A flag set by search n stayed high through a refused search n+1, and calibration
+       decisions showed on the flags.
+     - breaks function
+     - The hold stage keeps cmp apart from the flag stage. The flag is cleared while clk is
+       high and SAE is low, set only while stb is high, and held clear while cal is high.
+     - wrong_flags, with refused searches before cal_done and with we high
+   * - R5
+     - A DC trim and mid-code branch of 41 uA a latch took the search energy to 7.3 pJ.
+     - breaks the energy row
+     - Trim and mid-code branches conduct only while SAE is high.
+     - energy
+   * - R6
+     - Kickback of 16 latches on the shared vref line differed between calibration and search,
+       so the trim could not null it.
+     - costs margin
+     - Each latch has a local reference (rppd from the vref line, cap_cmim near C_ML). The cal
+       gate ties the ML to it in the low phase and opens at the rising edge.
+     - wrong_flags with all 16 words and with exactly one word matching; offset bench
+   * - R7
+     - A mirror device cut off by a series switch took gate charge at every race start, and 17
+       of them moved VBP by enough to raise the race current by half.
+     - breaks model agreement
+     - Each source is steered between the ML and a dummy NMOS diode sink, so the mirror stays
+       saturated. The word and replica races also stop at SAE, so a matched ML never drives
+       the mirror out of saturation. VBP is filtered by rppd and 1 pF of cap_cmim.
+     - model_agreement (pending), wrong_flags at sf_hot
+   * - R8
+     - The trim LSB set in current grows to 2.6 to 3.2 mV at sf_hot, and a plain 5-bit search
+       leaves up to one LSB.
+     - costs margin
+     - Superseded by S1: the half-LSB branch is on only while cal is high.
+     - residual_offset at all five corners, with the offset bench printing the LSB
+   * - S1
+     - A half-LSB shift present in both calibration and search is nulled by the search with
+       the rest of the offset, so the residual stays one-sided from 0 to 1 LSB (3.9 mV with a
+       4 mV LSB).
+     - breaks the residual row
+     - The fixed branch is 16 units (mid-code), and a half-unit branch on the reference side
+       conducts only while cal and SAE are high. The search keeps the largest code whose
+       decision is cmp = 0 under the shift, so with cal low the residual is within half an LSB.
+       The residual is measured with cal low.
+     - residual_offset
+   * - S2
+     - Write address and data may change at the falling edge that ends the word line, so a
+       late WL fall can write bits of the next word, or pulse the next word line early.
+     - corrupts stored words
+     - The write inputs (we, wa, wd, wc) and se have a hold time of 0.6 ns after clk falls,
+       longer than the slowest WL fall. The macro bench drives them at exactly that hold,
+       with consecutive writes of opposite data.
+     - wrong_flags (every word follows a write of its inverse)
