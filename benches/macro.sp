@@ -23,7 +23,6 @@ arisematch macro bench: write, calibrate and search 32 keys
 .include ../cells/tcam_word.spice
 .include ../cells/arisematch.spice
 
-.param vdd = 1.2
 .option method=gear klu xtrtol=7
 
 * ==========================================================================
