@@ -85,7 +85,9 @@ Cflag flag 0 20f
 * trim search and bisections
 * ==========================================================================
 * Each pass is one cycle: set the code, cal level and injection step, run,
-* then read cmp at 3.3 ns and v(ml) - v(ref) as sae starts to rise, before
+* then read cmp at 3.9 ns, just before clk falls and resets the replica (the
+* hold stage keeps that decision for the logic's next rising edge), and
+* v(ml) - v(ref) as sae starts to rise, before
 * the latch's own kick. Phases: 0 the 5-bit SAR with cal high, as tcam_cal
 * runs it; 1 the offset at mid-code, 2 at the chosen code and 3 at the next
 * code, each a bisection on the step with cal low.
@@ -133,8 +135,8 @@ while phase lt 4
   alterparam b3 = $&b3
   alterparam b4 = $&b4
   reset
-  tran 5p 3.3n
-  meas tran cmp_v find v(cmp) at=3.3n
+  tran 5p 3.9n
+  meas tran cmp_v find v(cmp) at=3.9n
   meas tran ml_v find v(ml) when v(sae)=0.1 rise=1
   meas tran ref_v find v(xsa.ref) when v(sae)=0.1 rise=1
   let input_v = ml_v - ref_v

@@ -11,8 +11,13 @@
 XTN ml  tg  ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 0.5u sets its opening charge against XTD's: ML floats within 0.3 mV of ref
 XTP ml  tgb ref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ PMOS half, nearly off at 0.3 V but kept for a ref above 0.4 V
 XTD ml  tgb ml  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ half-size dummy takes back the NMOS charge left on the floating ML
-XRR vref ref vss rppd w=0.5u l=19.5u b=0                                                       $ about 10 kohm, so the 16 kicks stay local and settle in the low phase
-XCR ref vss cap_cmim w=4.15u l=4.15u                                                           $ ref totals 31 fF as the word's ML does in an AC run; each fF of difference is 2.4 mV of kick offset
+XRR vref rs  vss rppd w=0.5u l=19.5u b=0                                                       $ about 10 kohm, so the 16 kicks stay local and settle in the low phase
+XCBN clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ local clk complement for the reference switch
+XCBP clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ balanced
+XRS rs  clkb ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ ref floats while clk is high, as ML does; 3.6 kohm keeps 6 time constants in the low phase
+XRD ref clk  ref vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u      $ dummy on the clk edge; 0.25u (half of XRS) left ref 5.9 mV below ML at SAE, 0.4u leaves 0.4 mV
+XTE ref tgb  ref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ as XTD: ref now floats too and takes the other half of XTN's charge
+XCR ref vss cap_cmim w=4.15u l=4.15u                                                           $ ref totals 31 fF as the word's ML does in an AC run, so the pair's kick at SAE is common mode
 
 * ==========================================================================
 * StrongARM, reset low while sae is low
@@ -38,62 +43,82 @@ XN6 outr saeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 * trim, 5 bits on the reference side
 * ==========================================================================
 * A trim unit adds current to the reference side, so a higher code makes a
-* match decision easier. The branches have no sae switch: a switched branch
-* node charges to vdd while open and dumps its charge into the integrating
-* node at sae, far above the trim's own. Their 12 uA a latch flows into the
-* reset devices between decisions instead.
-XNI0 tb0  trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ bit complements, minimum
-XPI0 tb0  trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI1 tb1  trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPI1 tb1  trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI2 tb2  trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPI2 tb2  trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI3 tb3  trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPI3 tb3  trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI4 tb4  trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPI4 tb4  trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNIC calb cal   vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPIC calb cal   vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* match decision easier. Each branch is a long mirror unit behind a cascode
+* that is also its bit switch. An on cascode's gate sits at vcas, not at
+* vss: with its gate at vss the branch node sat near 0.45 V, xr passed it
+* early in the decision, the mirror left saturation and xr charged its gate
+* capacitance, so a set bit slowed xr instead of speeding it. At vcas the
+* branch node sits near 0.84 V, above xr until the latch has decided, and
+* the mirror keeps 0.3 V of drain voltage. A vcas of 0.46 V left the mirror
+* 0.2 V, and code 16 sat above code 15.
+* The branches have no SAE switch: a switched branch node charges to vdd
+* while open and dumps its charge into the integrating node at SAE, far above
+* the trim's own. Their current flows into the reset devices between
+* decisions instead.
+XPVC vcas vbp  vdd  vdd sg13_lv_pmos w=0.6u l=2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u    $ 4 units, about 1 uA into the diode
+XNVC vcas vcas vss  vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ diode in weak inversion: vcas about 0.37 V at typical, branch nodes near 0.84 V
+XCVC vcas vss cap_cmim w=3u l=3u                                                             $ 13.5 fF holds vcas while xm and xr kick the cascode gates; 35 kohm diode, 0.5 ns to settle
 
-* binary sources, unit W = 0.15u L = 3u is 0.125 uA against the 4u/1u diode at
-* 10 uA. A 1u unit (0.375 uA) gave a 5.6 mV LSB at typical, so L is tripled.
-XPM0 s0 vbp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ 1 unit
-XPM1 s1 vbp vdd vdd sg13_lv_pmos w=0.3u l=3u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u        $ 2 units as 2 fingers of the unit
-XPM2 s2 vbp vdd vdd sg13_lv_pmos w=0.6u l=3u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u        $ 4 units
-XPM3 s3 vbp vdd vdd sg13_lv_pmos w=1.2u l=3u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u        $ 8 units
-XPM4 s4 vbp vdd vdd sg13_lv_pmos w=2.4u l=3u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u       $ 16 units
+XNI0 tb0  trim0 vcas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ bit complements, low level vcas
+XPI0 tb0  trim0 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNI1 tb1  trim1 vcas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPI1 tb1  trim1 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNI2 tb2  trim2 vcas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPI2 tb2  trim2 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNI3 tb3  trim3 vcas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPI3 tb3  trim3 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNI4 tb4  trim4 vcas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPI4 tb4  trim4 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNIC calb cal   vcas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPIC calb cal   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Every branch reaches xr through a cascode that is also its bit switch, so
-* xr sees one cascode drain per bit whatever the code. A bare switched branch
-* added its node's capacitance to xr, and a cascode behind a separate switch
-* left its source floating low when off, so xr charged it at sae.
-XQC0 xr tb0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ cascode switches, gate low when the bit is set
-XQC1 xr tb1 s1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XQC2 xr tb2 s2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XQC3 xr tb3 s3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XQC4 xr tb4 s4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ 2 uA at full code
+* binary sources, unit W = 0.15u L = 2u is about 0.19 uA against the 4u/1u
+* diode at 10 uA. L = 3u gave a 1.3 mV LSB at typical, short of the range.
+XPM0 s0 vbp vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ 1 unit
+XPM1 s1 vbp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u        $ 2 units as 2 fingers of the unit
+XPM2 s2 vbp vdd vdd sg13_lv_pmos w=0.6u l=2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u        $ 4 units
+XPM3 s3 vbp vdd vdd sg13_lv_pmos w=1.2u l=2u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u        $ 8 units
+XPM4 s4 vbp vdd vdd sg13_lv_pmos w=2.4u l=2u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u       $ 16 units
+
+* Every branch reaches xr through its cascode switch, one 0.15u finger per
+* unit so that every unit runs at the same current density. With one 0.3u
+* cascode for the 16-unit bit, that branch node rose to 1.04 V, its mirror
+* left saturation and code 16 sat 4.5 mV above code 15.
+XQC0 xr tb0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ cascode switches, gate at vcas when the bit is set
+XQC1 xr tb1 s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+XQC2 xr tb2 s2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+XQC3 xr tb3 s3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
+XQC4 xr tb4 s4 vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u      $ 3 uA at full code
 
 * ==========================================================================
 * mid-code and half-unit branches on the match-line side
 * ==========================================================================
 * The half unit is on only while cal is high, with the sign that centres
 * the residual after the search (checked by the offset bench).
-XPMM sm vbp vdd vdd sg13_lv_pmos w=2.4u l=3u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u       $ 16 units, mid-code
-XPH0 hm vbp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 as=0.051p ad=0.0285p ps=0.98u pd=0.38u      $ half unit as two units in series
-XPH1 sh vbp hm  vdd sg13_lv_pmos w=0.15u l=3u ng=1 as=0.0285p ad=0.051p ps=0.38u pd=0.98u      $ upper device of the half unit
-XQCM xm vss sm  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u      $ cascode, always on, as XQC4
+XPMM sm vbp vdd vdd sg13_lv_pmos w=2.4u l=2u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u       $ 16 units, mid-code
+XPH0 hm vbp vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.0285p ps=0.98u pd=0.38u      $ half unit as two units in series
+XPH1 sh vbp hm  vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.0285p ad=0.051p ps=0.38u pd=0.98u      $ upper device of the half unit
+XQCM xm vcas sm vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u     $ cascode, always on, one finger a unit as XQC4
 XQCH xm calb sh vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ cascode switch, cal only
-XQD0 xm vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ dummies, as a bit that is off
-XQD1 xm vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XQD2 xm vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XQD  xm vdd vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=14 as=0.444p ad=0.399p ps=8.32u pd=7.42u     $ dummy: xm carries 31 cascode fingers as xr does
 
 * ==========================================================================
-* hold stage, cmp = 1 when ml was above ref
+* output buffers and hold stage, cmp = 1 when ml was above ref
 * ==========================================================================
-* The set devices must not act on the common-mode rise of outm and outr near
-* Vt before regeneration, so they are small against the keepers.
-XNHS hb outr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ set, full swing outr only
-XNHR h  outm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ reset, full swing outm only
+* outm and outr see only two equal inverters. The hold and flag devices
+* once loaded them directly, and their Miller charge depended on the held
+* state, which gave 11 mV of offset with ideal inputs.
+XIMN omb outm vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ weak NMOS puts the trip near 0.65 V, above the
+XIMP omb outm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ common level that both outputs pass before they split
+XIRN orb outr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ as XIMN
+XIRP orb outr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ as XIMP
+XDRN dec orb  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ match decision, high when outr wins, for the flag stage
+XDRP dec orb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XDMN dmm omb  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ dummy, loads omb as XDRN/XDRP load orb
+XDMP dmm omb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+XPHS h  orb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ set, about 2x the keeper NMOS that it overrides
+XPHR hb omb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ reset
 XNK0 h  hb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ keeper pair
 XPK0 h  hb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNK1 hb h  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -108,8 +133,7 @@ XPC cmp hb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * and whenever cal is high. Set only by a match decision with the search
 * strobe high, so a refused search leaves it clear.
 XNF0 fb stb  fs  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.095p ad=0.17p ps=0.38u pd=1.68u      $ set stack, search strobe
-XNF1 fs outr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.095p ps=1.68u pd=0.38u      $ set stack, decision; loads outr as XNLD loads outm
-XNLD vss outm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ dummy gate, balances the decision nodes
+XNF1 fs dec  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.095p ps=1.68u pd=0.38u      $ set stack, match decision
 XNF2 f  cal  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ clear during calibration
 XNF3 f  clk  fc  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.095p ad=0.17p ps=0.38u pd=1.68u      $ clear stack, clk high
 XNF4 fc saeb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.095p ps=1.68u pd=0.38u      $ clear stack, sae low

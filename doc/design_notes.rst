@@ -64,3 +64,87 @@ Both left a figure at 0 without an error. The decks use ``lt`` and ``gt`` and wr
 The gate-drive devices, wired as diodes and fed by current sources, gave "singular matrix" at
 slow_cold and fs_cold. ngspice recovered by gmin stepping, but the characterizer's log check
 rejects such a run. A ``.nodeset`` on each diode node (0.6 V from its rail) fixed it.
+
+9. Trim branches slowed the node that they were meant to speed up
+==================================================================
+
+The first trim had each branch's cascode switch with its gate pulled to vss. Bisections of one
+latch with ideal, equal-impedance inputs at typical put the thresholds of codes 0, 8, 15, 16, 17
+and 31 at -13, -5, +11, -11, -4 and +2 mV: not monotonic. The branch node sat one cascode Vgs
+above vss, near 0.45 V, so xr passed it early in the decision. The mirror then left saturation
+and xr charged the long mirror's gate capacitance, which slows xr against the branch's current.
+The cascode gates of set bits now sit at a local vcas (a weak-inversion NMOS diode fed by four
+units, with 13.5 fF of cap_cmim), so the branch nodes sit near 0.84 V. At a vcas of 0.46 V the
+mirror kept only 0.2 V and code 16 still sat above code 15; 0.37 V gives even steps of 1.4 to
+1.9 mV.
+
+10. One cascode for the 16-unit bit
+===================================
+
+With one 0.3u cascode carrying the 16-unit bit, that branch ran at eight times the unit's current
+density, its node rose to 1.04 V and its mirror left saturation: code 16 sat 4.5 mV above code 15.
+Every cascode now has one 0.15u finger per unit, and xm carries a 14-finger dummy so that both
+integrating nodes see 31 cascode fingers.
+
+11. Cascode gates kicked the shared bias
+========================================
+
+Without its capacitor, vcas rose by 50 mV during each decision as xm and xr pulled the cascode
+gates, by an amount that grew with the code. Steps ranged from 0.3 to 3 mV. The 13.5 fF
+capacitor on vcas fixed it.
+
+12. Hold and flag devices on the decision nodes
+===============================================
+
+With ideal inputs and no trim, the StrongARM showed 11.3 mV of offset; with the hold and flag
+devices removed it showed 0.03 mV. Their gate charge on outm and outr depended on the state held
+from the last decision, so the offset also had memory. outm and outr now drive only two equal
+inverters with a raised trip point, and the hold and flag stages hang behind them.
+
+13. A held reference against a floating match line
+==================================================
+
+The offset bench at typical without mismatch gave -15.9 mV of offset at mid-code. The input
+pair's kick at SAE is common mode only if both inputs float: the match line floats from the
+rising edge, but the reference recovered through its 10 kohm resistor within the decision. A
+switch (XRS) now floats the reference while clk is high, with a dummy on the clk edge and a
+copy of the ML's gate dummy. The dummy had to be 0.4u, not half of XRS's 0.5u: at 0.25u the
+reference sat 5.9 mV below the line at SAE and the search picked a code three steps off. The
+offset at mid-code is now -0.9 mV (offset bench, typical, no mismatch).
+
+14. The offset bench read the decision too early
+================================================
+
+The bench read cmp 0.7 ns after SAE. Near its threshold the latch was still undecided then, and
+the hold stage still showed the state from the last run, so thresholds moved with the read time.
+The logic samples cmp at the next rising edge, and SAE falls 2.5 ns after the rising edge, so the
+bench now reads cmp just before clk falls.
+
+15. MOS capacitors as trim
+==========================
+
+Binary MOS capacitors on xm, switched by their source and drain, were tried in place of the
+current trim. An off capacitor still kept about a third of its on value, so a mid-code setting
+left 75 mV of offset, and the steps were not monotonic at the 16-unit carry. The current trim was
+kept.
+
+16. The replica never fires at slow_cold
+========================================
+
+The first whole sign-off run (signoff run at the five corners) gave 39 wrong flags at slow_cold,
+with every trim at 31 and no match flag. In the offset deck of that corner (ss, 1.08 V, -40 C)
+SAE never rose: the replica match line reached only 0.50 V by the end of the 2.5 ns high phase,
+still rising slowly, and the detector's output fell only to 0.70 V. The NMOS steering switch of
+the race source stops conducting near vdd less its body-raised threshold, which at this corner
+lies near the detector's trip point, itself about an NMOS threshold plus 0.1 V. Not mended yet:
+the detector needs a trip point that does not rise with the NMOS threshold, for instance a
+PMOS-input comparison against vref, and the row stands in signoff/pending.
+
+17. Decision time against the plan
+==================================
+
+In a one-latch deck with ideal inputs of plus and minus 20 mV and an SAE edge of 30 ps, the
+StrongARM takes 0.43 to 0.56 ns from SAE to a 0.6 V split of its outputs at typical, and 0.70 to
+0.97 ns at ss, 1.08 V, -40 C. The plan gives the decision 0.30 ns at the slow corner. Most of the time goes into charging xm and xr,
+which carry 31 cascode fingers each, up to a PMOS threshold before the cross-coupled pair
+starts. The search delay at typical is 1.75 ns (macro bench), within its 2 ns stretch row.

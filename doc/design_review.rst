@@ -58,14 +58,18 @@ the test or run that covers it.
    * - R5
      - A DC trim and mid-code branch of 41 uA a latch took the search energy to 7.3 pJ.
      - breaks the energy row
-     - Trim and mid-code branches conduct only while SAE is high.
+     - Planned: trim and mid-code branches conduct only while SAE is high. Built otherwise: a
+       switched branch dumped its node's charge into the decision (design notes), so the
+       branches are long-channel units of about 0.19 uA, 9 uA a latch, flowing into the reset
+       devices between decisions.
      - energy
    * - R6
      - Kickback of 16 latches on the shared vref line differed between calibration and search,
        so the trim could not null it.
      - costs margin
      - Each latch has a local reference (rppd from the vref line, cap_cmim near C_ML). The cal
-       gate ties the ML to it in the low phase and opens at the rising edge.
+       gate ties the ML to it in the low phase and opens at the rising edge. The reference also
+       floats while clk is high, so the latch's own kick is common mode (design notes).
      - wrong_flags with all 16 words and with exactly one word matching; offset bench
    * - R7
      - A mirror device cut off by a series switch took gate charge at every race start, and 17
@@ -86,10 +90,12 @@ the test or run that covers it.
        the rest of the offset, so the residual stays one-sided from 0 to 1 LSB (3.9 mV with a
        4 mV LSB).
      - breaks the residual row
-     - The fixed branch is 16 units (mid-code), and a half-unit branch on the reference side
-       conducts only while cal and SAE are high. The search keeps the largest code whose
-       decision is cmp = 0 under the shift, so with cal low the residual is within half an LSB.
-       The residual is measured with cal low.
+     - The fixed branch is 16 units (mid-code). A half-unit branch on the match-line side
+       conducts only while cal is high and raises the threshold by about 1 mV. The search keeps
+       the largest code whose decision is cmp = 0 under the shift, so with cal low the
+       residual lies within half an LSB either side. The offset bench measures the residual
+       with cal low: 0.83 mV at code 15, with 2.2 mV to the next code (signoff sim offset,
+       typical, no mismatch).
      - residual_offset
    * - S2
      - Write address and data may change at the falling edge that ends the word line, so a

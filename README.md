@@ -23,7 +23,49 @@ A successive-approximation search in SystemVerilog (tcam_cal) sets all sixteen t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/arisematch.toml` as `.ci/run` calls it on a
+clean clone (2026-12-25), on schematics with estimated wire loads: no block is drawn or extracted
+yet, although the specification asks for an extracted latch in the delay and offset rows. The
+macro figures come from benches/macro.sp (write, calibrate, 32 searches) and the offset figures
+from benches/offset.sp with 20 seeded mismatch samples a corner. signoff/pending lists every row
+that is not met, with its reason.
+
+| Row | Limit | Figure | Corner | State |
+|---|---|---|---|---|
+| function_typical: wrong flags | 0 | 0 | typical | met |
+| wrong_flags | 0 | 0 at typical, fast_hot, sf_hot, fs_cold and slow 1.08 V 125 C; 39 at slow_cold | all | open |
+| cal_cycles | at most 10 | 8 | every corner | met |
+| search_delay_typical (stretch) | at most 2 ns | 1.75 ns | typical | met, schematic |
+| search_delay_hot | at most 3 ns | 2.76 ns | slow, 1.08 V, 125 C | met, schematic |
+| search_delay_cold | at most 3 ns | no value: SAE never fires | slow_cold | open |
+| energy per search | at most 7 pJ | 5.80 pJ | typical | met |
+| trim_centre (own row) | at most 2 codes from 16 | 1 | typical, no mismatch | met |
+| residual_offset, worst of 20 | at most 3 mV | 2.63 mV | typical | met |
+| | | 1.82 mV | sf_hot | met |
+| | | 3.17 mV (1 of 20 over) | fs_cold | open |
+| | | 31.4 mV (14 of 20 over) | fast_hot | open |
+| | | no value: SAE never fires | slow_cold | open |
+| offset_untrimmed, worst of 20 (reported) | none | 15.0, 19.0, 14.3, 33.7 mV | typical, sf_hot, fs_cold, fast_hot | reported |
+| logic_bench, logic_reset | 0 failures | 0, 0 | none | met |
+| planted fault (inverted SAR decision) | caught | caught | logic bench | met |
+| margin, model_agreement | | not built | | open |
+| flow slack and violations | | not built | | open |
+
+CPU time of the macro deck (ngspice 45, one thread, KLU, 240 ns), from the same run: typical
+1210 s (25.6 points per ns), fast_hot 1221 s, fs_cold 1324 s, sf_hot 1081 s, slow_cold 876 s,
+slow process at 125 C 1026 s. The deck's maximum step is 50 ps, not the plan's 20 ps (design
+review, R2); it stays under the plan's 60 points per ns. A 20 ns slice of the typical deck, run
+alone, took 87 s of transient analysis (114 s in all) at 26.4 points per ns. The whole sign-off
+run took 54 min of wall time on 8 cores.
+
+## Port timing
+
+All inputs are sampled by the clock. key and kc change at the rising (launching) edge, and the
+search delay counts from that edge. se, we, wa, wd and wc change after the falling edge and must
+hold for 0.6 ns after it. That figure is set above the word line's fall but not yet measured
+against it at the slow corner. The macro bench drives these inputs at exactly that hold, with
+each word written after a write of its inverse. vref is 0.30 V through at most 500 ohm, and
+ibias sinks 10 uA.
 
 ## Using it
 
