@@ -138,7 +138,9 @@ still rising slowly, and the detector's output fell only to 0.70 V. The NMOS ste
 the race source stops conducting near vdd less its body-raised threshold, which at this corner
 lies near the detector's trip point, itself about an NMOS threshold plus 0.1 V. Not mended yet:
 the detector needs a trip point that does not rise with the NMOS threshold, for instance a
-PMOS-input comparison against vref, and the row stands in signoff/pending.
+PMOS-input comparison against vref, and the row stands in signoff/pending. In the same deck the
+replica line stood at 0.20, 0.42, 0.47 and 0.49 V at 0.5, 1.0, 1.5 and 2.0 ns after the rising
+edge, so a trip near 0.40 V would fire about 0.9 ns after the edge there.
 
 17. Decision time against the plan
 ==================================

@@ -23,8 +23,8 @@ A successive-approximation search in SystemVerilog (tcam_cal) sets all sixteen t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/arisematch.toml` as `.ci/run` calls it on a
-clean clone (2026-12-25), on schematics with estimated wire loads: no block is drawn or extracted
+Every figure below comes from `signoff run signoff/arisematch.toml` as `.ci/run` called it on a
+clean clone of commit 6918113 (2026-12-25), on schematics with estimated wire loads: no block is drawn or extracted
 yet, although the specification asks for an extracted latch in the delay and offset rows. The
 macro figures come from benches/macro.sp (write, calibrate, 32 searches) and the offset figures
 from benches/offset.sp with 20 seeded mismatch samples a corner. signoff/pending lists every row
@@ -52,11 +52,12 @@ that is not met, with its reason.
 | flow slack and violations | | not built | | open |
 
 CPU time of the macro deck (ngspice 45, one thread, KLU, 240 ns), from the same run: typical
-1210 s (25.6 points per ns), fast_hot 1221 s, fs_cold 1324 s, sf_hot 1081 s, slow_cold 876 s,
-slow process at 125 C 1026 s. The deck's maximum step is 50 ps, not the plan's 20 ps (design
+1207 s (25.6 points per ns), fast_hot 1236 s, fs_cold 1345 s, sf_hot 1052 s, slow_cold 880 s,
+slow process at 125 C 1007 s. The deck's maximum step is 50 ps, not the plan's 20 ps (design
 review, R2); it stays under the plan's 60 points per ns. A 20 ns slice of the typical deck, run
-alone, took 87 s of transient analysis (114 s in all) at 26.4 points per ns. The whole sign-off
-run took 54 min of wall time on 8 cores.
+alone, took 87 s of transient analysis (114 s in all) at 26.4 points per ns. The whole CI run
+(.ci/run on a clean clone of commit 6918113, 8 cores) took 53 min 42 s of wall time and ended
+SIGNOFF OPEN.
 
 ## Port timing
 
