@@ -8,7 +8,7 @@
 * ==========================================================================
 * calibration gate and local reference
 * ==========================================================================
-XTN ml  tg  ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 0.5u sets its opening charge against XTD's: ML floats within 0.3 mV of ref
+XTN ml  tg  ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 0.5u sets its opening charge against XTD's and XTE's: ML and ref within 0.4 mV at SAE (offset deck, typical)
 XTP ml  tgb ref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ PMOS half, nearly off at 0.3 V but kept for a ref above 0.4 V
 XTD ml  tgb ml  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ half-size dummy takes back the NMOS charge left on the floating ML
 XRR vref rs  vss rppd w=0.5u l=19.5u b=0                                                       $ about 10 kohm, so the 16 kicks stay local and settle in the low phase
@@ -55,9 +55,9 @@ XN6 outr saeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 * while open and dumps its charge into the integrating node at SAE, far above
 * the trim's own. Their current flows into the reset devices between
 * decisions instead.
-XPVC vcas vbp  vdd  vdd sg13_lv_pmos w=0.6u l=2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u    $ 4 units, about 1 uA into the diode
-XNVC vcas vcas vss  vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ diode in weak inversion: vcas about 0.37 V at typical, branch nodes near 0.84 V
-XCVC vcas vss cap_cmim w=3u l=3u                                                             $ 13.5 fF holds vcas while xm and xr kick the cascode gates; 35 kohm diode, 0.5 ns to settle
+XPVC vcas vbp  vdd  vdd sg13_lv_pmos w=0.6u l=2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u    $ 4 units, about 0.75 uA into the diode
+XNVC vcas vcas vss  vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ diode in weak inversion: vcas about 0.37 V at typical, branch nodes near 0.84 V
+XCVC vcas vss cap_cmim w=3u l=3u                                                             $ 13.5 fF holds vcas while xm and xr kick the cascode gates; about 45 kohm of diode by hand, 0.6 ns to settle
 
 XNI0 tb0  trim0 vcas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ bit complements, low level vcas
 XPI0 tb0  trim0 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -88,7 +88,7 @@ XQC0 xr tb0 s0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98
 XQC1 xr tb1 s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
 XQC2 xr tb2 s2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
 XQC3 xr tb3 s3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XQC4 xr tb4 s4 vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u      $ 3 uA at full code
+XQC4 xr tb4 s4 vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u      $ 3 uA, the 16-unit bit; 5.9 uA at code 31
 
 * ==========================================================================
 * mid-code and half-unit branches on the match-line side
@@ -108,7 +108,7 @@ XQD  xm vdd vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=14 as=0.444p ad=0.399p ps=8.3
 * outm and outr see only two equal inverters. The hold and flag devices
 * once loaded them directly, and their Miller charge depended on the held
 * state, which gave 11 mV of offset with ideal inputs.
-XIMN omb outm vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ weak NMOS puts the trip near 0.65 V, above the
+XIMN omb outm vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ weak NMOS raises the trip (by hand near 0.65 V) above the
 XIMP omb outm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ common level that both outputs pass before they split
 XIRN orb outr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ as XIMN
 XIRP orb outr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ as XIMP
@@ -117,7 +117,7 @@ XDRP dec orb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 XDMN dmm omb  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ dummy, loads omb as XDRN/XDRP load orb
 XDMP dmm omb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XPHS h  orb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ set, about 2x the keeper NMOS that it overrides
+XPHS h  orb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ set, k'W about three times the keeper NMOS's that it overrides (record)
 XPHR hb omb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ reset
 XNK0 h  hb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ keeper pair
 XPK0 h  hb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

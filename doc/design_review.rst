@@ -60,8 +60,8 @@ the test or run that covers it.
      - breaks the energy row
      - Planned: trim and mid-code branches conduct only while SAE is high. Built otherwise: a
        switched branch dumped its node's charge into the decision (design notes), so the
-       branches are long-channel units of about 0.19 uA, 9 uA a latch, flowing into the reset
-       devices between decisions.
+       branches are long-channel units of about 0.19 uA, about 7 uA a latch at mid-code,
+       flowing into the reset devices between decisions.
      - energy
    * - R6
      - Kickback of 16 latches on the shared vref line differed between calibration and search,
