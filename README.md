@@ -24,7 +24,7 @@ A successive-approximation search in SystemVerilog (tcam_cal) sets all sixteen t
 ## Results
 
 Every figure below comes from `signoff run signoff/arisematch.toml` as `.ci/run` called it on a
-clean clone of commit 6918113 (2026-12-25), on schematics with estimated wire loads: no block is drawn or extracted
+clean clone of commit 09cd5d7 (2026-12-25), on schematics with estimated wire loads: no block is drawn or extracted
 yet, although the specification asks for an extracted latch in the delay and offset rows. The
 macro figures come from benches/macro.sp (write, calibrate, 32 searches) and the offset figures
 from benches/offset.sp with 20 seeded mismatch samples a corner. signoff/pending lists every row
@@ -41,9 +41,9 @@ that is not met, with its reason.
 | energy per search | at most 7 pJ | 5.80 pJ | typical | met |
 | trim_centre (own row) | at most 2 codes from 16 | 1 | typical, no mismatch | met |
 | residual_offset, worst of 20 | at most 3 mV | 2.63 mV | typical | met |
-| | | 1.82 mV | sf_hot | met |
+| | | 1.81 mV | sf_hot | met |
 | | | 3.17 mV (1 of 20 over) | fs_cold | open |
-| | | 31.4 mV (14 of 20 over) | fast_hot | open |
+| | | 31.7 mV (14 of 20 over) | fast_hot | open |
 | | | no value: SAE never fires | slow_cold | open |
 | offset_untrimmed, worst of 20 (reported) | none | 15.0, 19.0, 14.3, 33.7 mV | typical, sf_hot, fs_cold, fast_hot | reported |
 | logic_bench, logic_reset | 0 failures | 0, 0 | none | met |
@@ -52,11 +52,11 @@ that is not met, with its reason.
 | flow slack and violations | | not built | | open |
 
 CPU time of the macro deck (ngspice 45, one thread, KLU, 240 ns), from the same run: typical
-1207 s (25.6 points per ns), fast_hot 1236 s, fs_cold 1345 s, sf_hot 1052 s, slow_cold 880 s,
-slow process at 125 C 1007 s. The deck's maximum step is 50 ps, not the plan's 20 ps (design
+1134 s (25.6 points per ns), fast_hot 1147 s, fs_cold 1241 s, sf_hot 996 s, slow_cold 813 s,
+slow process at 125 C 962 s. The deck's maximum step is 50 ps, not the plan's 20 ps (design
 review, R2); it stays under the plan's 60 points per ns. A 20 ns slice of the typical deck, run
 alone, took 87 s of transient analysis (114 s in all) at 26.4 points per ns. The whole CI run
-(.ci/run on a clean clone of commit 6918113, 8 cores) took 53 min 42 s of wall time and ended
+(.ci/run on a clean clone of commit 09cd5d7, 8 cores) took 51 min 35 s of wall time and ended
 SIGNOFF OPEN.
 
 ## Port timing
