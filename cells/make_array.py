@@ -20,7 +20,8 @@ ML_WIRE = 10        # 16 cells at 3 um pitch on Metal2
 COLUMN_WIRE = 13    # 16 words at 4 um pitch, each SL, SLB and bit line
 WL_WIRE = 10        # as the match line
 SAE_WIRE = 16       # 16 latches at 4 um pitch and the run from the replica
-STROBE_WIRE = 16    # stb, race, raceb, pre, tg and tgb run beside SAE
+STROBE_WIRE = 16    # stb, race, raceb, pre, tg, tgb and wstb run beside SAE
+ADDRESS_WIRE = 8    # each address literal runs 40 um past eight decoders
 
 
 def banner(name, text):
@@ -106,8 +107,11 @@ def macro():
     for row in range(WORDS):
         lines.append(f"XCwl{row} wl{row} vss cparasitic c={WL_WIRE}f")
     lines.append(f"XCsae sae vss cparasitic c={SAE_WIRE}f")
-    for net in ("stb", "race", "raceb", "pre", "tg", "tgb"):
+    for net in ("stb", "race", "raceb", "pre", "tg", "tgb", "wstb"):
         lines.append(f"XC{net} {net} vss cparasitic c={STROBE_WIRE}f")
+    for bit in range(4):
+        for stem in ("at", "ab"):
+            lines.append(f"XC{stem}{bit} {stem}{bit} vss cparasitic c={ADDRESS_WIRE}f")
     lines += ["", ".ends arisematch", ""]
     return lines
 
