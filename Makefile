@@ -1,19 +1,25 @@
 # ==========================================================================
 # Makefile   build, test and sign-off of arisematch
 # ==========================================================================
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/arisematch.toml
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+PDK_ROOT ?= /opt/pdk
+CONFIG   := signoff/arisematch.toml
+CONFIGS  := signoff/arisematch.toml signoff/arisematch_core.toml
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 GENERATED := cells/tcam_word.spice cells/arisematch.spice benches/macro_stimulus.spice
 VVP       := build/tcam_cal.vvp
+LAYOUTS   := build/layout/ml_source.gds build/layout/sense_latch.gds
 
-.PHONY: all build test signoff check macro offset characterize clean
+.PHONY: all build layout test signoff check macro offset crossings characterize plots clean
 
 all: build
 
 # ---------------------------------------------------------------- build
-build: $(GENERATED) $(VVP)
+build: $(GENERATED) $(VVP) $(LAYOUTS)
+
+layout: $(LAYOUTS)
 
 cells/tcam_word.spice cells/arisematch.spice: cells/make_array.py
 	$(PYTHON) cells/make_array.py
@@ -25,12 +31,20 @@ $(VVP): rtl/tcam_cal.sv rtl/tcam_cal_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/tcam_cal_cosim.sv rtl/tcam_cal.sv
 
+# Magic keeps running on a Tcl error, so the GDS is removed first and must exist afterwards.
+build/layout/%.gds: layout/%.tcl layout/wiring.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/$*.log; echo "make: $@ was not written" >&2; exit 1)
+	$(PYTHON) layout/extblock.py $@
+
 # ---------------------------------------------------------------- tests and sign-off
 test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: test signoff
 
@@ -40,6 +54,15 @@ macro: build
 
 offset: build
 	$(SIGNOFF) sim $(CONFIG) offset --corner typical
+
+# block benches at the crossings of the ranges, outside CI
+crossings: build
+	for bench in write; do $(SIGNOFF) sim benches/crossings.toml $$bench || exit 1; done
+	$(PYTHON) benches/crossings_table.py > doc/crossings.rst
+
+# layout pictures for the datasheet
+plots: $(LAYOUTS)
+	$(PYTHON) layout/plot.py $(LAYOUTS)
 
 characterize:
 	$(PYTHON) characterizer/characterize.py --config signoff/arisematch.limits.toml --out characterizer/record.json

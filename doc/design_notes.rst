@@ -150,3 +150,16 @@ StrongARM takes 0.43 to 0.56 ns from SAE to a 0.6 V split of its outputs at typi
 0.97 ns at ss, 1.08 V, -40 C. The plan gives the decision 0.30 ns at the slow corner. Most of the time goes into charging xm and xr,
 which carry 31 cascode fingers each, up to a PMOS threshold before the cross-coupled pair
 starts. The search delay at typical is 1.75 ns (macro bench), within its 2 ns stretch row.
+
+18. Write hold against the word line's fall
+===========================================
+
+The write bench (benches/write.sp: search gate, address buffers, 16 decoders, two words and one
+column with its 14 idle cells and the wire loads of the macro) put the word line at 10% of vdd
+0.713 ns after clk falls at ss, 1.08 V, -40 C and 0.725 ns at 125 C (signoff sim, schematic),
+later than the 0.6 ns hold that the port timing gave. The writes still passed at 0.6 ns only
+because the bit-line drivers add their own delay. At slow_cold a hold of 0.4 ns still wrote
+correctly and 0.2 ns corrupted word 0 when the data for word 1 arrived. The hold of the write
+inputs is now 0.8 ns, above the word line's fall at both slow corners, and the macro bench drives
+them at exactly that hold. The bench also found no wire load on wstb or on the address lines in
+the macro netlist; cells/make_array.py now adds 16 fF and 8 fF.

@@ -1,0 +1,92 @@
+# ==========================================================================
+# ml_source.tcl   layout of the steered match-line race source
+# ==========================================================================
+# Run by `make layout`: magic -dnull -noconsole -rcfile <kit magicrc> this file.
+# Writes build/layout/ml_source.gds.
+
+set here [file dirname [file normalize [info script]]]
+source $here/wiring.tcl
+set out [file join [file dirname $here] build layout]
+file mkdir $out
+
+load ml_source -silent
+snap internal
+set dev     {}
+set reached {}
+set tracks  {}
+
+# ==========================================================================
+# rows, bottom to top
+# ==========================================================================
+# name, type, finger width, length, fingers, gate, source and drain nets.
+# The two mirror units are one two-finger device with its source between.
+set nmos sg13_lv_nmos
+set pmos sg13_lv_pmos
+set rows [list \
+  [list nmos [list \
+    [list XN2 $nmos 2   0.5  1 sink {sink vss}] \
+    [list XN3 $nmos 0.5 0.13 1 pre  {ml vss}]]] \
+  [list pmos [list \
+    [list XP0 $pmos 4   1    2 vbp  {src vdd src}] \
+    [list XP2 $pmos 3   0.13 1 gob  {ml src}] \
+    [list XP3 $pmos 3   0.13 1 go   {sink src}]]]]
+
+# ==========================================================================
+# layout, planned then drawn
+# ==========================================================================
+set left 1.2
+
+proc block {rows left} {
+    global dev
+    set dev {}
+    set spans [lay_rows $rows $left {}]
+    set width [expr {[lindex [dict get $spans 1] 2] + 0.4}]
+
+    if {[dict exists $::tracks c2 vdd/3]} {
+        rect nwell $left [lindex [dict get $spans 1] 0] $width [expr {[track c2 vdd/3] + 0.55}]
+    }
+    tap_strip p c0 vss/3 [expr {$left - 1.0}] [expr {$width + 0.6}]
+    tap_strip n c2 vdd/3 [expr {$left - 0.7}] [expr {$width + 0.3}]
+
+    wire_rows $rows
+
+    # src hold capacitor over the PMOS row: a TopMetal1 strap takes its top
+    # plate to src, and its bottom plate drops to vss, both in channel c1
+    set strap [expr {$left + 1.8}]
+    set drop  [expr {$left + 5.6}]
+    reach c1 src/3 $strap
+    reach c1 vss/3 $drop
+    if {[dict exists $::tracks c1 src/3]} {
+        set cap_y [expr {[lindex [dict get $spans 1] 0] + 0.1}]
+        box 0 0 0 0
+        magic::gencell sg13g2::cap_cmim XCS w 5 l 5
+        select cell XCS
+        move to [um $left] [um $cap_y]
+        rect m6 [expr {$strap - 0.85}] [expr {[track c1 src/3] - 0.85}] [expr {$strap + 0.85}] [expr {$cap_y + 1.2}]
+        stack $strap [track c1 src/3] 3 6
+        rect m5 [expr {$drop - 0.2}] [track c1 vss/3] [expr {$drop + 0.2}] [expr {$cap_y + 0.3}]
+        stack $drop [track c1 vss/3] 3 5
+    }
+    return [list $width [list [list $strap c1] [list $drop c1]]]
+}
+
+set drawing 0
+lassign [block $rows $left] width blocked
+plan_spines {c0 c1 c2} $blocked
+
+set drawing 1
+block $rows $left
+finish
+
+# ==========================================================================
+# ports
+# ==========================================================================
+set index 1
+foreach net {ml vbp go gob pre vdd vss} {
+    port_on $net $index
+    incr index
+}
+
+select top cell
+gds write [file join $out ml_source.gds]
+quit -noprompt

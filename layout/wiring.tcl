@@ -1,0 +1,318 @@
+# ==========================================================================
+# wiring.tcl   rows, channels and spines shared by the drawn blocks
+# ==========================================================================
+# A block is a stack of device rows. Under each row lies a channel of
+# Metal3 tracks: the sources and drains of the row above drop into its
+# upper tracks on Metal2, the gates of the row below rise into its lower
+# tracks (named NET/2), and taps and plate stacks take lower tracks too
+# (NET/3). A net with tracks in more than one place joins them on a Metal4
+# spine near its own terminals. Tracks whose spans do not overlap share a
+# height. The block is laid out twice: a plan pass that only records
+# positions, and a drawing pass.
+
+proc um {value} { return "[format %.3f $value]um" }
+
+proc rect {layer x0 y0 x1 y1} {
+    global drawing
+    if {!$drawing} { return }
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# ---------------------------------------------------------------- vias
+# Stacked vias between two metals at one point, each with its pads.
+proc stack {x y from to} {
+    set cuts {1 v1 2 v2 3 v3 4 v4}
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            pad m5 $x $y 0.31
+            pad v5 $x $y 0.31
+            pad m6 $x $y 0.85
+            continue
+        }
+        pad m$level $x $y 0.2
+        pad [dict get $cuts $level] $x $y 0.1
+        pad m[expr {$level + 1}] $x $y 0.2
+    }
+}
+
+# ---------------------------------------------------------------- devices
+# The generator draws no gate contact, because its own leaves narrow
+# devices with Metal1 under the minimum area and too close to the gate bar.
+# A poly bar above the fingers carries one contact instead. The plan pass
+# draws each device once in a scratch use to learn its size.
+proc place {name type w l nf x y} {
+    global dev drawing
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf full_metal 0 topc 0 botc 0 guard 0
+    select cell $name
+    if {!$drawing} {
+        lassign [box values] x0 y0 x1 y1
+        delete
+        set x1 [expr {$x + $x1 - $x0}]
+        set y1 [expr {$y + $y1 - $y0}]
+        set x0 $x
+        set y0 $y
+    } else {
+        move to [um $x] [um $y]
+        lassign [box values] x0 y0 x1 y1
+    }
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set pitch [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripes [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+    }
+    set reach [expr {max($w / 2.0, 0.15)}]
+    set poly_end [expr {$cy + $w / 2.0 + 0.18}]
+    set bar_y [expr {$cy + $reach + 0.33}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {([lindex $stripes $k] + [lindex $stripes [expr {$k + 1}]]) / 2.0}]
+        rect poly [expr {$xg - $l / 2.0}] [expr {$poly_end - 0.02}] [expr {$xg + $l / 2.0}] $bar_y
+    }
+    set first [expr {([lindex $stripes 0] + [lindex $stripes 1]) / 2.0}]
+    set last  [expr {([lindex $stripes end-1] + [lindex $stripes end]) / 2.0}]
+    rect poly [expr {min($first - $l / 2.0, $cx - 0.15)}] [expr {$bar_y - 0.15}] \
+              [expr {max($last + $l / 2.0, $cx + 0.15)}] [expr {$bar_y + 0.15}]
+    pad pc $cx $bar_y 0.08
+    pad m1 $cx $bar_y 0.13
+    set top [expr {max($y1, $bar_y + 0.15)}]
+    dict set dev $name [dict create x0 $x0 y0 $y0 x1 $x1 y1 $top cx $cx stripes $stripes \
+        stripe_y $cy stripe_bottom [expr {$cy - $reach}] gate_y $bar_y]
+}
+
+proc right_of {name gap} {
+    global dev
+    return [expr {[dict get $dev $name x1] + $gap}]
+}
+
+# ---------------------------------------------------------------- channels
+proc track {channel name} {
+    global tracks
+    return [dict get $tracks $channel $name]
+}
+
+proc reach {channel name x} {
+    global reached drawing
+    if {!$drawing} { dict lappend reached "$channel $name" $x }
+}
+
+# Source or drain stripe k of a device down to its net's track. Metal1 is
+# drawn down to the stripe's foot too, because a narrow stripe's own pad is
+# under the minimum area. The Via2 has no wider Metal2 pad, so that drops
+# of neighbouring stripes keep their spacing.
+proc stripe {channel net name k} {
+    global dev drawing
+    set x [lindex [dict get $dev $name stripes] $k]
+    reach $channel $net $x
+    if {!$drawing} { return }
+    set ty [track $channel $net]
+    set foot [dict get $dev $name stripe_bottom]
+    rect m1 [expr {$x - 0.15}] [expr {$foot - 0.2}] [expr {$x + 0.15}] [dict get $dev $name stripe_y]
+    rect m2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [dict get $dev $name stripe_y]
+    pad v2 $x $ty 0.1
+    pad m3 $x $ty 0.2
+}
+
+# Gate bar up to its net's track: Metal1 out of the device, then Metal2.
+proc gate {channel name device} {
+    global dev drawing
+    set x [dict get $dev $device cx]
+    reach $channel $name $x
+    if {!$drawing} { return }
+    set ty [track $channel $name]
+    set exit [expr {[dict get $dev $device y1] + 0.35}]
+    rect m1 [expr {$x - 0.13}] [expr {[dict get $dev $device gate_y] - 0.05}] [expr {$x + 0.13}] [expr {$exit + 0.15}]
+    stack $x $exit 1 2
+    rect m2 [expr {$x - 0.2}] $exit [expr {$x + 0.2}] $ty
+    stack $x $ty 2 3
+}
+
+# Tap strip of substrate (psd) or well (nsd) contacts under a Metal3 track.
+proc tap_strip {kind channel name x0 x1} {
+    global drawing
+    reach $channel $name [expr {$x0 + 0.35}]
+    reach $channel $name [expr {$x1 - 0.35}]
+    if {!$drawing} { return }
+    set ty [track $channel $name]
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    if {$kind eq "n"} { rect nwell [expr {$x0 - 0.3}] [expr {$ty - 0.55}] [expr {$x1 + 0.3}] [expr {$ty + 0.55}] }
+    rect $diff $x0 [expr {$ty - 0.25}] $x1 [expr {$ty + 0.25}]
+    rect $cont [expr {$x0 + 0.1}] [expr {$ty - 0.1}] [expr {$x1 - 0.1}] [expr {$ty + 0.1}]
+    rect m1 [expr {$x0 + 0.05}] [expr {$ty - 0.15}] [expr {$x1 - 0.05}] [expr {$ty + 0.15}]
+    foreach x [list [expr {$x0 + 0.35}] [expr {$x1 - 0.35}]] {
+        stack $x $ty 1 3
+        rect m2 [expr {$x - 0.15}] [expr {$ty - 0.25}] [expr {$x + 0.15}] [expr {$ty + 0.25}]
+    }
+}
+
+# ==========================================================================
+# planning between the passes
+# ==========================================================================
+proc net_of {name} { return [lindex [split $name /] 0] }
+
+# Spines: one a net with tracks in more than one place, near the median of
+# its terminals, moved sideways until it clears every spine that shares a
+# channel with it. `blocked` lists {x channel} points taken by plate stacks.
+proc plan_spines {order blocked} {
+    global reached spine
+    set spine {}
+    set places {}
+    foreach key [dict keys $reached] {
+        lassign $key channel name
+        dict lappend places [net_of $name] $key
+    }
+    set taken {}
+    foreach point $blocked {
+        lassign $point x channel
+        set index [lsearch $order $channel]
+        lappend taken [list $x $index $index]
+    }
+    dict for {net keys} $places {
+        if {[llength $keys] < 2} { continue }
+        set xs {}
+        set indices {}
+        foreach key $keys {
+            lappend xs {*}[dict get $reached $key]
+            lappend indices [lsearch $order [lindex $key 0]]
+        }
+        set xs [lsort -real $xs]
+        set low [tcl::mathfunc::min {*}$indices]
+        set high [tcl::mathfunc::max {*}$indices]
+        set centre [expr {0.65 * round([lindex $xs [expr {[llength $xs] / 2}]] / 0.65) + 0.325}]
+        for {set step 0} {1} {incr step} {
+            set x [expr {$centre + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.65}]
+            set clear 1
+            foreach other $taken {
+                lassign $other ox olow ohigh
+                if {abs($ox - $x) < 0.64 && $olow <= $high && $low <= $ohigh} { set clear 0; break }
+            }
+            if {$clear} { break }
+        }
+        lappend taken [list $x $low $high]
+        dict set spine $net $x
+    }
+}
+
+# Track heights of one channel from its base: lower tracks (NET/2, NET/3)
+# first, then upper ones, each packed so that spans on one height keep
+# 0.7 um apart. Returns the height above the last track.
+proc plan_channel {channel base} {
+    global reached spine tracks
+    set spans {lower {} upper {}}
+    foreach key [dict keys $reached] {
+        lassign $key place name
+        if {$place ne $channel} { continue }
+        set xs [dict get $reached $key]
+        if {[dict exists $spine [net_of $name]]} { lappend xs [dict get $spine [net_of $name]] }
+        set zone [expr {[string first / $name] >= 0 ? "lower" : "upper"}]
+        dict lappend spans $zone [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $name]
+    }
+    set y $base
+    foreach zone {lower upper} {
+        set ends {}
+        foreach span [lsort -real -index 0 [dict get $spans $zone]] {
+            lassign $span x0 x1 name
+            set level 0
+            while {$level < [llength $ends] && [lindex $ends $level] > $x0 - 0.7} { incr level }
+            if {$level == [llength $ends]} { lappend ends $x1 } else { lset ends $level $x1 }
+            dict set tracks $channel $name [expr {$y + 0.65 * $level}]
+        }
+        set y [expr {$y + 0.65 * [llength $ends]}]
+    }
+    return $y
+}
+
+# Tracks from their first to their last reach or spine, and the spines.
+proc finish {} {
+    global reached spine tracks
+    set ys {}
+    foreach key [dict keys $reached] {
+        lassign $key channel name
+        set xs [dict get $reached $key]
+        set net [net_of $name]
+        if {[dict exists $spine $net]} { lappend xs [dict get $spine $net] }
+        set ty [track $channel $name]
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs], $x0 + 0.3)}]
+        rect m3 [expr {$x0 - 0.2}] [expr {$ty - 0.2}] [expr {$x1 + 0.2}] [expr {$ty + 0.2}]
+        dict lappend ys $net $ty
+    }
+    dict for {net x} $spine {
+        set levels [dict get $ys $net]
+        foreach ty $levels { stack $x $ty 3 4 }
+        rect m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$levels] - 0.2}] \
+                [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$levels] + 0.2}]
+    }
+}
+
+# Port label on one of a net's Metal3 tracks, at its first reach.
+proc port_on {net index} {
+    global reached
+    foreach key [lsort [dict keys $reached]] {
+        lassign $key channel name
+        if {[net_of $name] ne $net} { continue }
+        set x [tcl::mathfunc::min {*}[dict get $reached $key]]
+        set ty [track $channel $name]
+        box [um [expr {$x - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$ty + 0.1}]]
+        label $net c m3
+        port make $index
+        return
+    }
+    error "port $net reaches no track"
+}
+
+# ==========================================================================
+# rows
+# ==========================================================================
+# rows: a list of {kind devices}; each device is {name type w l nf gate
+# {stripe nets}}. Channel c lies under row c and channel N over the last
+# row. `extra` lists {channel name x} reaches that the block draws itself.
+# Returns the row spans {y0 y1 x1} by index.
+proc lay_rows {rows left extra} {
+    global dev
+    set spans {}
+    set base 0.35
+    set count [llength $rows]
+    for {set r 0} {$r <= $count} {incr r} {
+        if {$r > 0} {
+            set base [plan_channel c$r [expr {$base + 0.9}]]
+        } else {
+            set base [plan_channel c0 $base]
+        }
+        if {$r == $count} { break }
+        set x $left
+        set y [expr {$base + 0.4}]
+        set top $y
+        foreach device [lindex $rows $r 1] {
+            lassign $device name type w l nf
+            place $name $type $w $l $nf $x $y
+            set x [right_of $name [expr {$type eq "sg13_lv_nmos" ? 0.3 : 0.0}]]
+            set top [expr {max($top, [dict get $dev $name y1])}]
+        }
+        dict set spans $r [list $y $top $x]
+        set base $top
+    }
+    return $spans
+}
+
+proc wire_rows {rows} {
+    set count [llength $rows]
+    for {set r 0} {$r < $count} {incr r} {
+        foreach device [lindex $rows $r 1] {
+            set name [lindex $device 0]
+            set k 0
+            foreach net [lindex $device 6] {
+                stripe c$r $net $name $k
+                incr k
+            }
+            gate c[expr {$r + 1}] "[lindex $device 5]/2" $name
+        }
+    }
+}
