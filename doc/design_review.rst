@@ -101,7 +101,9 @@ the test or run that covers it.
      - Write address and data may change at the falling edge that ends the word line, so a
        late WL fall can write bits of the next word, or pulse the next word line early.
      - corrupts stored words
-     - The write inputs (we, wa, wd, wc) and se have a hold time of 0.6 ns after clk falls,
-       longer than the slowest WL fall. The macro bench drives them at exactly that hold,
-       with consecutive writes of opposite data.
-     - wrong_flags (every word follows a write of its inverse)
+     - The write inputs (we, wa, wd, wc) and se hold 0.8 ns after clk falls. The word line
+       reaches 10% of vdd 0.713 ns after clk falls at ss, 1.08 V, -40 C and 0.725 ns at
+       125 C (write bench), so the 0.6 ns first set was too short (design notes). The macro
+       bench drives the inputs at exactly that hold, with consecutive writes of opposite data.
+     - own rows write_function and write_hold at every corner; wrong_flags (every word
+       follows a write of its inverse)

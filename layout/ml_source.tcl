@@ -14,6 +14,7 @@ snap internal
 set dev     {}
 set reached {}
 set tracks  {}
+set quiet   {}
 
 # ==========================================================================
 # rows, bottom to top

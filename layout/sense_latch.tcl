@@ -14,6 +14,7 @@ snap internal
 set dev     {}
 set reached {}
 set tracks  {}
+set quiet   {xm xr outm outr ml ref tail}
 
 # ==========================================================================
 # rows, bottom to top
@@ -27,23 +28,27 @@ set pmos sg13_lv_pmos
 
 set rows [list \
   [list nmos [list \
+    [list XTD   $nmos 0.15 0.13 1 tgb  {ml ml}] \
+    [list XTN   $nmos 0.5  0.13 1 tg   {ml ref}] \
+    [list XTE   $nmos 0.15 0.13 1 tgb  {ref ref}] \
+    [list XRD   $nmos 0.4  0.13 1 clk  {ref ref}] \
+    [list XRS   $nmos 0.5  0.13 1 clkb {rs ref}] \
+    [list XCBN  $nmos 0.3  0.13 1 clk  {clkb vss}] \
+    [list XN3   $nmos 0.3  0.13 1 saeb {xm vss}] \
+    [list XN5   $nmos 0.3  0.13 1 saeb {outm vss}] \
     [list XDUM1 $nmos 0.5  0.13 1 vss  {vss vss}] \
     [list XN1a  $nmos 0.5  0.13 1 outr {outm vss}] \
     [list XN2a  $nmos 0.5  0.13 1 outm {vss outr}] \
     [list XN2b  $nmos 0.5  0.13 1 outm {outr vss}] \
     [list XN1b  $nmos 0.5  0.13 1 outr {vss outm}] \
     [list XDUM2 $nmos 0.5  0.13 1 vss  {vss vss}] \
-    [list XN3   $nmos 0.3  0.13 1 saeb {xm vss}] \
-    [list XN4   $nmos 0.3  0.13 1 saeb {vss xr}] \
-    [list XN5   $nmos 0.3  0.13 1 saeb {outm vss}] \
     [list XN6   $nmos 0.3  0.13 1 saeb {vss outr}] \
+    [list XN4   $nmos 0.3  0.13 1 saeb {vss xr}] \
+    [list XIMN  $nmos 0.15 0.13 1 outm {omb vss}] \
+    [list XIRN  $nmos 0.15 0.13 1 outr {vss orb}] \
+    [list XDMN  $nmos 0.3  0.13 1 omb  {dmm vss}] \
+    [list XDRN  $nmos 0.3  0.13 1 orb  {vss dec}] \
     [list XNE   $nmos 1    0.13 1 sae  {saeb vss}] \
-    [list XTN   $nmos 0.5  0.13 1 tg   {ml ref}] \
-    [list XTD   $nmos 0.15 0.13 1 tgb  {ml ml}] \
-    [list XTE   $nmos 0.15 0.13 1 tgb  {ref ref}] \
-    [list XRD   $nmos 0.4  0.13 1 clk  {ref ref}] \
-    [list XRS   $nmos 0.5  0.13 1 clkb {rs ref}] \
-    [list XCBN  $nmos 0.3  0.13 1 clk  {clkb vss}] \
     [list XNVC  $nmos 0.6  2    1 vcas {vcas vss}] \
     [list XNI0  $nmos 0.3  0.13 1 trim0 {tb0 vcas}] \
     [list XNI1  $nmos 0.3  0.13 1 trim1 {vcas tb1}] \
@@ -51,10 +56,6 @@ set rows [list \
     [list XNI3  $nmos 0.3  0.13 1 trim3 {vcas tb3}] \
     [list XNI4  $nmos 0.3  0.13 1 trim4 {tb4 vcas}] \
     [list XNIC  $nmos 0.3  0.13 1 cal  {vcas calb}] \
-    [list XIMN  $nmos 0.15 0.13 1 outm {omb vss}] \
-    [list XIRN  $nmos 0.15 0.13 1 outr {vss orb}] \
-    [list XDMN  $nmos 0.3  0.13 1 omb  {dmm vss}] \
-    [list XDRN  $nmos 0.3  0.13 1 orb  {vss dec}] \
     [list XNK0  $nmos 0.15 0.13 1 hb   {h vss}] \
     [list XNK1  $nmos 0.15 0.13 1 h    {vss hb}] \
     [list XNC   $nmos 0.5  0.13 1 hb   {cmp vss}] \
@@ -67,30 +68,30 @@ set rows [list \
     [list XNK3  $nmos 0.15 0.13 1 f    {fb vss}] \
     [list XNFO  $nmos 1    0.13 1 fb   {flag vss}]]] \
   [list pmos [list \
+    [list XTP   $pmos 0.3  0.13 1 tgb  {ml ref}] \
+    [list XCBP  $pmos 0.6  0.13 1 clk  {clkb vdd}] \
+    [list XP3a  $pmos 0.5  0.13 1 outr {outm xm}] \
+    [list XP4a  $pmos 0.5  0.13 1 outm {xr outr}] \
     [list XDUM3 $pmos 1    0.5  1 vdd  {vdd vdd}] \
     [list XP1a  $pmos 1    0.5  1 ml   {xm tail}] \
     [list XP2a  $pmos 1    0.5  1 ref  {tail xr}] \
     [list XP2b  $pmos 1    0.5  1 ref  {xr tail}] \
     [list XP1b  $pmos 1    0.5  1 ml   {tail xm}] \
     [list XDUM4 $pmos 1    0.5  1 vdd  {vdd vdd}] \
-    [list XP0   $pmos 2    0.13 3 saeb {tail vdd tail vdd}] \
-    [list XP3a  $pmos 0.5  0.13 1 outr {outm xm}] \
-    [list XP4a  $pmos 0.5  0.13 1 outm {xr outr}] \
     [list XP4b  $pmos 0.5  0.13 1 outm {outr xr}] \
     [list XP3b  $pmos 0.5  0.13 1 outr {xm outm}] \
+    [list XP0   $pmos 2    0.13 3 saeb {tail vdd tail vdd}] \
+    [list XIMP  $pmos 0.6  0.13 1 outm {omb vdd}] \
+    [list XIRP  $pmos 0.6  0.13 1 outr {vdd orb}] \
+    [list XDMP  $pmos 0.6  0.13 1 omb  {dmm vdd}] \
+    [list XDRP  $pmos 0.6  0.13 1 orb  {vdd dec}] \
     [list XPE   $pmos 2    0.13 1 sae  {saeb vdd}] \
-    [list XTP   $pmos 0.3  0.13 1 tgb  {ml ref}] \
-    [list XCBP  $pmos 0.6  0.13 1 clk  {clkb vdd}] \
     [list XPI0  $pmos 0.3  0.13 1 trim0 {tb0 vdd}] \
     [list XPI1  $pmos 0.3  0.13 1 trim1 {vdd tb1}] \
     [list XPI2  $pmos 0.3  0.13 1 trim2 {tb2 vdd}] \
     [list XPI3  $pmos 0.3  0.13 1 trim3 {vdd tb3}] \
     [list XPI4  $pmos 0.3  0.13 1 trim4 {tb4 vdd}] \
     [list XPIC  $pmos 0.3  0.13 1 cal  {vdd calb}] \
-    [list XIMP  $pmos 0.6  0.13 1 outm {omb vdd}] \
-    [list XIRP  $pmos 0.6  0.13 1 outr {vdd orb}] \
-    [list XDMP  $pmos 0.6  0.13 1 omb  {dmm vdd}] \
-    [list XDRP  $pmos 0.6  0.13 1 orb  {vdd dec}] \
     [list XPHS  $pmos 1    0.13 1 orb  {h vdd}] \
     [list XPHR  $pmos 1    0.13 1 omb  {vdd hb}] \
     [list XPK0  $pmos 0.15 0.13 1 hb   {h vdd}] \

@@ -7,8 +7,10 @@
 # tracks (named NET/2), and taps and plate stacks take lower tracks too
 # (NET/3). A net with tracks in more than one place joins them on a Metal4
 # spine near its own terminals. Tracks whose spans do not overlap share a
-# height. The block is laid out twice: a plan pass that only records
-# positions, and a drawing pass.
+# height, except those of the nets listed in `quiet` (the latch's
+# differential nodes), which keep an empty height and column beside them.
+# The block is laid out twice: a plan pass that only records positions,
+# and a drawing pass.
 
 proc um {value} { return "[format %.3f $value]um" }
 
@@ -160,8 +162,9 @@ proc net_of {name} { return [lindex [split $name /] 0] }
 # Spines: one a net with tracks in more than one place, near the median of
 # its terminals, moved sideways until it clears every spine that shares a
 # channel with it. `blocked` lists {x channel} points taken by plate stacks.
+# A spine of a net in `quiet` keeps a free column on either side.
 proc plan_spines {order blocked} {
-    global reached spine
+    global reached spine quiet
     set spine {}
     set places {}
     foreach key [dict keys $reached] {
@@ -172,9 +175,15 @@ proc plan_spines {order blocked} {
     foreach point $blocked {
         lassign $point x channel
         set index [lsearch $order $channel]
-        lappend taken [list $x $index $index]
+        lappend taken [list $x $index $index 0]
     }
-    dict for {net keys} $places {
+    set first {}
+    set rest {}
+    foreach net [lsort [dict keys $places]] {
+        if {$net in $quiet} { lappend first $net } else { lappend rest $net }
+    }
+    foreach net [concat $first $rest] {
+        set keys [dict get $places $net]
         if {[llength $keys] < 2} { continue }
         set xs {}
         set indices {}
@@ -185,26 +194,29 @@ proc plan_spines {order blocked} {
         set xs [lsort -real $xs]
         set low [tcl::mathfunc::min {*}$indices]
         set high [tcl::mathfunc::max {*}$indices]
+        set wide [expr {$net in $quiet}]
         set centre [expr {0.65 * round([lindex $xs [expr {[llength $xs] / 2}]] / 0.65) + 0.325}]
         for {set step 0} {1} {incr step} {
             set x [expr {$centre + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.65}]
             set clear 1
             foreach other $taken {
-                lassign $other ox olow ohigh
-                if {abs($ox - $x) < 0.64 && $olow <= $high && $low <= $ohigh} { set clear 0; break }
+                lassign $other ox olow ohigh owide
+                set need [expr {($wide || $owide) ? 1.29 : 0.64}]
+                if {abs($ox - $x) < $need && $olow <= $high && $low <= $ohigh} { set clear 0; break }
             }
             if {$clear} { break }
         }
-        lappend taken [list $x $low $high]
+        lappend taken [list $x $low $high $wide]
         dict set spine $net $x
     }
 }
 
 # Track heights of one channel from its base: lower tracks (NET/2, NET/3)
-# first, then upper ones, each packed so that spans on one height keep
-# 0.7 um apart. Returns the height above the last track.
+# first, then upper ones. Tracks of nets in `quiet` come first in each zone,
+# one a height with an empty height above; the rest are packed so that
+# spans on one height keep 0.7 um apart.
 proc plan_channel {channel base} {
-    global reached spine tracks
+    global reached spine tracks quiet
     set spans {lower {} upper {}}
     foreach key [dict keys $reached] {
         lassign $key place name
@@ -217,8 +229,15 @@ proc plan_channel {channel base} {
     set y $base
     foreach zone {lower upper} {
         set ends {}
+        foreach span [lsort -index 2 [dict get $spans $zone]] {
+            lassign $span x0 x1 name
+            if {[net_of $name] ni $quiet} { continue }
+            dict set tracks $channel $name $y
+            set y [expr {$y + 1.3}]
+        }
         foreach span [lsort -real -index 0 [dict get $spans $zone]] {
             lassign $span x0 x1 name
+            if {[net_of $name] in $quiet} { continue }
             set level 0
             while {$level < [llength $ends] && [lindex $ends $level] > $x0 - 0.7} { incr level }
             if {$level == [llength $ends]} { lappend ends $x1 } else { lset ends $level $x1 }

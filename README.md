@@ -63,9 +63,9 @@ SIGNOFF OPEN.
 
 All inputs are sampled by the clock. key and kc change at the rising (launching) edge, and the
 search delay counts from that edge. se, we, wa, wd and wc change after the falling edge and must
-hold for 0.6 ns after it. That figure is set above the word line's fall but not yet measured
-against it at the slow corner. The macro bench drives these inputs at exactly that hold, with
-each word written after a write of its inverse. vref is 0.30 V through at most 500 ohm, and
+hold for 0.8 ns after it, because the word line is off (10% of vdd) only 0.71 to 0.73 ns after clk
+falls at slow process and 1.08 V (benches/write.sp, both temperatures). The macro bench drives
+these inputs at exactly that hold, with each word written after a write of its inverse. vref is 0.30 V through at most 500 ohm, and
 ibias sinks 10 uA.
 
 ## Using it
