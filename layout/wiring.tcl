@@ -135,11 +135,14 @@ proc gate {channel name device} {
     stack $x $ty 2 3
 }
 
-# Tap strip of substrate (psd) or well (nsd) contacts under a Metal3 track.
-proc tap_strip {kind channel name x0 x1} {
+# Tap strip of substrate (psd) or well (nsd) contacts under a Metal3 track,
+# joined to it at both ends or at the one end given.
+proc tap_strip {kind channel name x0 x1 {ends {left right}}} {
     global drawing
-    reach $channel $name [expr {$x0 + 0.35}]
-    reach $channel $name [expr {$x1 - 0.35}]
+    set joins {}
+    if {"left" in $ends} { lappend joins [expr {$x0 + 0.35}] }
+    if {"right" in $ends} { lappend joins [expr {$x1 - 0.35}] }
+    foreach x $joins { reach $channel $name $x }
     if {!$drawing} { return }
     set ty [track $channel $name]
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
@@ -148,7 +151,7 @@ proc tap_strip {kind channel name x0 x1} {
     rect $diff $x0 [expr {$ty - 0.25}] $x1 [expr {$ty + 0.25}]
     rect $cont [expr {$x0 + 0.1}] [expr {$ty - 0.1}] [expr {$x1 - 0.1}] [expr {$ty + 0.1}]
     rect m1 [expr {$x0 + 0.05}] [expr {$ty - 0.15}] [expr {$x1 - 0.05}] [expr {$ty + 0.15}]
-    foreach x [list [expr {$x0 + 0.35}] [expr {$x1 - 0.35}]] {
+    foreach x $joins {
         stack $x $ty 1 3
         rect m2 [expr {$x - 0.15}] [expr {$ty - 0.25}] [expr {$x + 0.15}] [expr {$ty + 0.25}]
     }
@@ -291,7 +294,8 @@ proc port_on {net index} {
 # rows
 # ==========================================================================
 # rows: a list of {kind devices}; each device is {name type w l nf gate
-# {stripe nets}}. Channel c lies under row c and channel N over the last
+# {stripe nets} ?gap?}, the gap being extra space before it. Channel c
+# lies under row c and channel N over the last
 # row. `extra` lists {channel name x} reaches that the block draws itself.
 # Returns the row spans {y0 y1 x1} by index.
 proc lay_rows {rows left extra} {
@@ -310,7 +314,8 @@ proc lay_rows {rows left extra} {
         set y [expr {$base + 0.4}]
         set top $y
         foreach device [lindex $rows $r 1] {
-            lassign $device name type w l nf
+            lassign $device name type w l nf gate nets gap
+            if {$gap ne ""} { set x [expr {$x + $gap}] }
             place $name $type $w $l $nf $x $y
             set x [right_of $name [expr {$type eq "sg13_lv_nmos" ? 0.3 : 0.0}]]
             set top [expr {max($top, [dict get $dev $name y1])}]
