@@ -35,9 +35,7 @@ arisematch offset bench: sense-latch threshold after calibration, in search cycl
 * ==========================================================================
 * supplies, bias and reference
 * ==========================================================================
-* When bias_mirror gains its trim line, this line becomes
-* `Xbias ibias vbp vbpt vpwr 0 bias_mirror` and the latch's bias pin vbpt.
-Xbias ibias vbp vpwr 0 bias_mirror
+Xbias ibias vbp vbpt vpwr 0 bias_mirror
 Ibias ibias  0 10u
 Vdd   vpwr   0 {vdd}
 Vrefs vref_s 0 0.3
@@ -124,7 +122,7 @@ Xgob  gob raceb meas vpwr 0 sg13g2_or2_1
 Xsrc  ml vbp go gob pre vpwr 0 ml_source
 XCml  ml 0 cparasitic c=10f
 
-Xsa   ml vref sae stb clk tg tgb trim0 trim1 trim2 trim3 trim4 cal vbp cmp match vpwr 0 sense_latch
+Xsa   ml vref sae stb clk tg tgb trim0 trim1 trim2 trim3 trim4 cal vbpt cmp match vpwr 0 sense_latch
 Cmatch match 0 20f
 Xci   cmpn cmp vpwr 0 sg13g2_inv_1
 

@@ -259,7 +259,7 @@ XRml15 ml15 0 0 rppd w=0.5u l=17u b=0
 .control
 set num_threads=1
 save v(vpwr) v(rstb) v(sae) v(ml) v(vbp) v(vbpt) v(xsrc.src)
-tran 10p 29.2n 0 20p
+tran 10p 29.5n 0 20p
 
 meas tran supply find v(vpwr) at=1n
 let half = supply / 2
@@ -276,7 +276,7 @@ meas tran vbpt6  find v(vbpt) at=sae6
 meas tran src_hi max v(xsrc.src) from=26.9n to=sae6
 meas tran src_lo min v(xsrc.src) from=26.9n to=sae6
 let mirror_vsd = v(vpwr) - v(xsrc.src)
-meas tran vsd_lo min mirror_vsd from=16.9n to=29.2n
+meas tran vsd_lo min mirror_vsd from=16.9n to=29.5n
 
 let sae_delay_ns     = 1e9 * (sae6 - rstb6)
 let v_match_mv       = 1e3 * match

@@ -47,14 +47,14 @@ def wrap(words, width=100):
 def word():
     ports = ["match", "cmp", *names("sl", BITS), *names("slb", BITS), *names("blx", BITS), *names("blxb", BITS),
              *names("bly", BITS), *names("blyb", BITS), "wl", "vref", "sae", "stb", "clk", "tg", "tgb",
-             *names("trim", TRIM_BITS), "cal", "vbp", "race", "raceb", "pre", SUPPLY, "vss"]
+             *names("trim", TRIM_BITS), "cal", "vbp", "vbpt", "race", "raceb", "pre", SUPPLY, "vss"]
     lines = banner("tcam_word.spice", "one word: cells, race source, sense latch")
     lines += wrap([".subckt", "tcam_word", *ports]) + ["", "* cells"]
     for bit in range(BITS):
         lines.append(f"Xc{bit} ml sl{bit} slb{bit} blx{bit} blxb{bit} bly{bit} blyb{bit} wl {SUPPLY} vss tcam_cell")
     lines += ["", "* race source and sense latch",
               f"Xsrc ml vbp race raceb pre {SUPPLY} vss ml_source",
-              "Xsa ml vref sae stb clk tg tgb " + " ".join(names("trim", TRIM_BITS)) + f" cal vbp cmp match {SUPPLY} vss sense_latch",
+              "Xsa ml vref sae stb clk tg tgb " + " ".join(names("trim", TRIM_BITS)) + f" cal vbpt cmp match {SUPPLY} vss sense_latch",
               "", "* wire load",
               f"XCml ml vss cparasitic c={ML_WIRE}f", "", ".ends tcam_word", ""]
     return lines
@@ -68,7 +68,7 @@ def macro():
     lines += wrap([".subckt", "arisematch", *ports])
 
     lines += ["", "* bias, control and timing",
-              f"Xbias ibias vbp {SUPPLY} vss bias_mirror",
+              f"Xbias ibias vbp vbpt {SUPPLY} vss bias_mirror",
               f"Xgate clk se we cal_done cal sae stb race raceb rstb wstb pre tg tgb {SUPPLY} vss search_gate",
               f"Xrep rstb sae vbp {SUPPLY} vss replica_ml"]
 
@@ -90,7 +90,7 @@ def macro():
         trims = " ".join(f"trim{TRIM_BITS * row + bit}" for bit in range(TRIM_BITS))
         columns = " ".join(" ".join(f"{stem}{bit}" for bit in range(BITS)) for stem in ("sl", "slb", "blx", "blxb", "bly", "blyb"))
         lines += wrap([f"Xw{row}", f"match{row}", f"cmp{row}", *columns.split(), f"wl{row}", "vref", "sae", "stb", "clk", "tg", "tgb",
-                       *trims.split(), "cal", "vbp", "race", "raceb", "pre", SUPPLY, "vss", "tcam_word"])
+                       *trims.split(), "cal", "vbp", "vbpt", "race", "raceb", "pre", SUPPLY, "vss", "tcam_word"])
 
     lines += ["", "* logic interface, kit cells at every bridge"]
     for index in range(WORDS * TRIM_BITS):

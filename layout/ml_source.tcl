@@ -14,12 +14,13 @@ snap internal
 set dev     {}
 set reached {}
 set tracks  {}
-set quiet   {}
+set quiet   {ml src mlg skg go}
 
 # ==========================================================================
 # rows, bottom to top
 # ==========================================================================
 # name, type, finger width, length, fingers, gate, source and drain nets.
+# The NMOS row is flipped, so both rows' drains meet in the channel between.
 # The two mirror units are one two-finger device with its source between.
 set nmos sg13_lv_nmos
 set pmos sg13_lv_pmos
@@ -28,11 +29,11 @@ set rows [list \
     [list XN2 $nmos 2    0.5  1 sink {sink vss}] \
     [list XN3 $nmos 0.5  0.13 1 pre  {ml vss}] \
     [list XN6 $nmos 0.5  0.13 1 go   {mlg vss}] \
-    [list XN7 $nmos 0.5  0.13 1 mlg  {vss skg}]]] \
+    [list XN7 $nmos 0.5  0.13 1 mlg  {vss skg}]] 1] \
   [list pmos [list \
     [list XP0 $pmos 4    1    2 vbp  {src vdd src}] \
     [list XP6 $pmos 0.3  0.13 1 go   {mlg vdd}] \
-    [list XP7 $pmos 0.15 0.5  1 mlg  {vdd skg}] \
+    [list XP7 $pmos 0.15 0.3  1 mlg  {vdd skg}] \
     [list XP2 $pmos 2    0.13 1 mlg  {ml src} 2.0] \
     [list XP3 $pmos 2    0.13 1 go   {src sink}] \
     [list XP4 $pmos 2    0.13 1 skg  {sink src}]]]]
@@ -111,6 +112,11 @@ foreach net {pre vdd vss} {
     port_on $net $index
     incr index
 }
+
+# src is labelled for the benches' probes, not as a port
+set x [tcl::mathfunc::min {*}[dict get $reached "c1 src"]]
+box [um [expr {$x - 0.1}]] [um [expr {[track c1 src] - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {[track c1 src] + 0.1}]]
+label src c m3
 
 select top cell
 gds write [file join $out ml_source.gds]

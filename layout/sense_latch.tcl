@@ -22,7 +22,8 @@ set quiet   {xm xr outm outr ml ref tail}
 # Each device: name, type, finger width, length, fingers, gate net, and the
 # nets of its source and drain stripes from left to right. Names ending in
 # a or b are the halves of one schematic device, drawn apart for a common
-# centroid; names starting with XDUM are dummies.
+# centroid; names starting with XDUM are dummies. The second NMOS row is
+# flipped, so its drains meet the PMOS row's in the channel between them.
 set nmos sg13_lv_nmos
 set pmos sg13_lv_pmos
 
@@ -86,7 +87,7 @@ set rows [list \
     [list XFC2  $nmos 0.5  0.13 1  saeb {fc vss}] \
     [list XFC3  $nmos 0.5  0.13 1  cal  {vss flag}] \
     [list XFKN  $nmos 0.15 0.13 1  flag {fk vss}] \
-    [list XFHN  $nmos 0.15 0.5  1  fk   {vss flag}]]] \
+    [list XFHN  $nmos 0.15 0.5  1  fk   {vss flag}]] 1] \
   [list pmos [list \
     [list XP3a  $pmos 0.75 0.13 1  outr {outm xm}] \
     [list XP4a  $pmos 0.75 0.13 1  outm {xr outr}] \

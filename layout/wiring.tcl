@@ -47,7 +47,7 @@ proc stack {x y from to} {
 # devices with Metal1 under the minimum area and too close to the gate bar.
 # A poly bar above the fingers carries one contact instead. The plan pass
 # draws each device once in a scratch use to learn its size.
-proc place {name type w l nf x y} {
+proc place {name type w l nf x y {flip 0}} {
     global dev drawing
     box 0 0 0 0
     magic::gencell sg13g2::$type $name w $w l $l nf $nf full_metal 0 topc 0 botc 0 guard 0
@@ -65,17 +65,18 @@ proc place {name type w l nf x y} {
     }
     set cx [expr {($x0 + $x1) / 2.0}]
     set cy [expr {($y0 + $y1) / 2.0}]
+    set side [expr {$flip ? -1 : 1}]
     set pitch [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
     set stripes {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend stripes [expr {$cx + ($k - $nf / 2.0) * $pitch}]
     }
     set reach [expr {max($w / 2.0, 0.15)}]
-    set poly_end [expr {$cy + $w / 2.0 + 0.18}]
-    set bar_y [expr {$cy + $reach + 0.33}]
+    set poly_end [expr {$cy + $side * ($w / 2.0 + 0.16)}]
+    set bar_y [expr {$cy + $side * ($reach + 0.33)}]
     for {set k 0} {$k < $nf} {incr k} {
         set xg [expr {([lindex $stripes $k] + [lindex $stripes [expr {$k + 1}]]) / 2.0}]
-        rect poly [expr {$xg - $l / 2.0}] [expr {$poly_end - 0.02}] [expr {$xg + $l / 2.0}] $bar_y
+        rect poly [expr {$xg - $l / 2.0}] [expr {min($poly_end, $bar_y)}] [expr {$xg + $l / 2.0}] [expr {max($poly_end, $bar_y)}]
     }
     set first [expr {([lindex $stripes 0] + [lindex $stripes 1]) / 2.0}]
     set last  [expr {([lindex $stripes end-1] + [lindex $stripes end]) / 2.0}]
@@ -83,9 +84,10 @@ proc place {name type w l nf x y} {
               [expr {max($last + $l / 2.0, $cx + 0.15)}] [expr {$bar_y + 0.15}]
     pad pc $cx $bar_y 0.08
     pad m1 $cx $bar_y 0.13
-    set top [expr {max($y1, $bar_y + 0.15)}]
-    dict set dev $name [dict create x0 $x0 y0 $y0 x1 $x1 y1 $top cx $cx stripes $stripes \
-        stripe_y $cy stripe_bottom [expr {$cy - $reach}] gate_y $bar_y]
+    set y0 [expr {min($y0, $bar_y - 0.15)}]
+    set y1 [expr {max($y1, $bar_y + 0.15)}]
+    dict set dev $name [dict create x0 $x0 y0 $y0 x1 $x1 y1 $y1 cx $cx stripes $stripes \
+        stripe_y $cy foot [expr {$cy - $side * ($reach + 0.2)}] gate_y $bar_y side $side]
 }
 
 proc right_of {name gap} {
@@ -104,9 +106,9 @@ proc reach {channel name x} {
     if {!$drawing} { dict lappend reached "$channel $name" $x }
 }
 
-# Source or drain stripe k of a device down to its net's track. Metal1 is
-# drawn down to the stripe's foot too, because a narrow stripe's own pad is
-# under the minimum area. The Via2 has no wider Metal2 pad, so that drops
+# Source or drain stripe k of a device to its net's track, away from the
+# gate side. Metal1 is drawn to the stripe's foot too, because a narrow
+# stripe's own pad is under the minimum area. The Via2 has no wider Metal2 pad, so that drops
 # of neighbouring stripes keep their spacing.
 proc stripe {channel net name k} {
     global dev drawing
@@ -114,24 +116,28 @@ proc stripe {channel net name k} {
     reach $channel $net $x
     if {!$drawing} { return }
     set ty [track $channel $net]
-    set foot [dict get $dev $name stripe_bottom]
-    rect m1 [expr {$x - 0.15}] [expr {$foot - 0.2}] [expr {$x + 0.15}] [dict get $dev $name stripe_y]
-    rect m2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [dict get $dev $name stripe_y]
+    set middle [dict get $dev $name stripe_y]
+    set foot [dict get $dev $name foot]
+    set end [expr {$ty - [dict get $dev $name side] * 0.15}]
+    rect m1 [expr {$x - 0.15}] [expr {min($foot, $middle)}] [expr {$x + 0.15}] [expr {max($foot, $middle)}]
+    rect m2 [expr {$x - 0.1}] [expr {min($end, $middle)}] [expr {$x + 0.1}] [expr {max($end, $middle)}]
     pad v2 $x $ty 0.1
     pad m3 $x $ty 0.2
 }
 
-# Gate bar up to its net's track: Metal1 out of the device, then Metal2.
+# Gate bar to its net's track: Metal1 out of the device, then Metal2.
 proc gate {channel name device} {
     global dev drawing
     set x [dict get $dev $device cx]
     reach $channel $name $x
     if {!$drawing} { return }
     set ty [track $channel $name]
-    set exit [expr {[dict get $dev $device y1] + 0.35}]
-    rect m1 [expr {$x - 0.13}] [expr {[dict get $dev $device gate_y] - 0.05}] [expr {$x + 0.13}] [expr {$exit + 0.15}]
+    set side [dict get $dev $device side]
+    set exit [expr {$side > 0 ? [dict get $dev $device y1] + 0.35 : [dict get $dev $device y0] - 0.35}]
+    set bar [dict get $dev $device gate_y]
+    rect m1 [expr {$x - 0.13}] [expr {min($bar, $exit) - 0.15}] [expr {$x + 0.13}] [expr {max($bar, $exit) + 0.15}]
     stack $x $exit 1 2
-    rect m2 [expr {$x - 0.2}] $exit [expr {$x + 0.2}] $ty
+    rect m2 [expr {$x - 0.2}] [expr {min($exit, $ty)}] [expr {$x + 0.2}] [expr {max($exit, $ty)}]
     stack $x $ty 2 3
 }
 
@@ -293,11 +299,11 @@ proc port_on {net index} {
 # ==========================================================================
 # rows
 # ==========================================================================
-# rows: a list of {kind devices}; each device is {name type w l nf gate
-# {stripe nets} ?gap?}, the gap being extra space before it. Channel c
-# lies under row c and channel N over the last
-# row. `extra` lists {channel name x} reaches that the block draws itself.
-# Returns the row spans {y0 y1 x1} by index.
+# rows: a list of {kind devices ?flip?}; each device is {name type w l nf
+# gate {stripe nets} ?gap?}, the gap being extra space before it. Channel c
+# lies under row c and channel N over the last row. A flipped row has its
+# gates below and its sources and drains above, so that an NMOS row under
+# a PMOS row meets it in one channel. Returns the row spans {y0 y1 x1}.
 proc lay_rows {rows left extra} {
     global dev
     set spans {}
@@ -310,13 +316,14 @@ proc lay_rows {rows left extra} {
             set base [plan_channel c0 $base]
         }
         if {$r == $count} { break }
+        set flip [expr {[llength [lindex $rows $r]] > 2 && [lindex $rows $r 2]}]
         set x $left
-        set y [expr {$base + 0.4}]
+        set y [expr {$base + ($flip ? 1.3 : 0.4)}]
         set top $y
         foreach device [lindex $rows $r 1] {
             lassign $device name type w l nf gate nets gap
             if {$gap ne ""} { set x [expr {$x + $gap}] }
-            place $name $type $w $l $nf $x $y
+            place $name $type $w $l $nf $x $y $flip
             set x [right_of $name [expr {$type eq "sg13_lv_nmos" ? 0.3 : 0.0}]]
             set top [expr {max($top, [dict get $dev $name y1])}]
         }
@@ -329,14 +336,17 @@ proc lay_rows {rows left extra} {
 proc wire_rows {rows} {
     set count [llength $rows]
     for {set r 0} {$r < $count} {incr r} {
+        set flip [expr {[llength [lindex $rows $r]] > 2 && [lindex $rows $r 2]}]
+        set below c$r
+        set above c[expr {$r + 1}]
         foreach device [lindex $rows $r 1] {
             set name [lindex $device 0]
             set k 0
             foreach net [lindex $device 6] {
-                stripe c$r $net $name $k
+                if {$flip} { stripe $above "$net/2" $name $k } else { stripe $below $net $name $k }
                 incr k
             }
-            gate c[expr {$r + 1}] "[lindex $device 5]/2" $name
+            if {$flip} { gate $below [lindex $device 5] $name } else { gate $above "[lindex $device 5]/2" $name }
         }
     }
 }
