@@ -57,7 +57,7 @@ offset: build
 
 # block benches at the crossings of the ranges, outside CI
 crossings: build
-	for bench in write; do $(SIGNOFF) sim benches/crossings.toml $$bench || exit 1; done
+	for bench in write race latch; do $(SIGNOFF) sim benches/crossings.toml $$bench || exit 1; done
 	$(PYTHON) benches/crossings_table.py > doc/crossings.rst
 
 # layout pictures for the datasheet

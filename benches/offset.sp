@@ -215,18 +215,18 @@ XMH   lvl holdg ml 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 .ic v(xc13.x)={vdd} v(xc13.xb)=0     v(xc13.y)=0     v(xc13.yb)={vdd}
 .ic v(xc14.x)=0     v(xc14.xb)={vdd} v(xc14.y)={vdd} v(xc14.yb)=0
 .ic v(xc15.x)={vdd} v(xc15.xb)=0     v(xc15.y)=0     v(xc15.yb)={vdd}
-.ic v(xsa.h)=0 v(xsa.hb)={vdd} v(xsa.f)=0 v(xsa.fb)={vdd}
+.ic v(xsa.h)=0 v(xsa.hb)={vdd} v(xsa.fk)={vdd} v(match)=0
 
 * Without these the operating point needs gmin stepping (a thousand
 * iterations): the bias diodes from a zero guess, and the line and reference
 * on either side of the bench NMOS.
-.nodeset v(ibias)={vdd-0.6} v(vbp)={vdd-0.6} v(xsa.vcas)=0.37
+.nodeset v(ibias)={vdd-0.6} v(vbp)={vdd-0.6} v(vbpt)={vdd-0.6}
 .nodeset v(xsrc.src)={vdd-0.2} v(xrep.xsrc.src)={vdd-0.2}
 .nodeset v(ml)=0.3 v(xsa.ref)=0.3 v(lvl)=0.3
 .nodeset v(se)={vdd} v(we)=0 v(cal)={vdd} v(cal_done)=0
 .nodeset v(trim0)=0 v(trim1)=0 v(trim2)=0 v(trim3)=0 v(trim4)={vdd}
 .nodeset v(clk)=0 v(sae)=0 v(rstb)=0 v(stb)=0 v(race)=0 v(pre)=0 v(tg)={vdd} v(tgb)=0
-.nodeset v(xrep.rml)=0 v(xrep.det)={vdd} v(xrep.sap)=0 v(xrep.saeb)={vdd} v(xrep.slr)=0 v(xrep.slrb)={vdd}
+.nodeset v(xrep.rml)=0 v(xrep.saeb)={vdd} v(xrep.slr)=0
 .nodeset v(go)=0 v(gob)={vdd} v(holdg)=0 v(slpn)={vdd} v(slpd)=0 v(xsd.net1)={vdd} v(xsd.net2)=0 v(xsd.net3)={vdd}
 
 * ==========================================================================

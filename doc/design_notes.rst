@@ -18,11 +18,16 @@ cells/make_array.py says why. The leaves keep ``vdd``, since their instance line
 2. Race source steering switches
 ================================
 
-The plan steered each race source with PMOS switches. With its body at vdd, a PMOS switch
-passing 20 uA into a match line near 0.45 V needs its source near 0.9 V, which leaves the mirror
-device 0.2 V at 1.08 V. NMOS switches pass the low match-line level with a 20 mV drop, so
-ml_source steers with two equal NMOS switches, and the dummy NMOS diode sink holds the mirror's
-drain near 0.55 V in both states.
+The first cut steered each race source with NMOS switches, on the reasoning that a PMOS switch
+would need its source near 0.9 V to pass 20 uA into a line near 0.45 V. That reasoning was wrong:
+a PMOS switch's source sits one Vsg above its gate, whatever the line level. The NMOS switch
+instead stops conducting near vdd less its body-raised threshold. One source with bias_mirror into
+35 fF at ss, 1.08 V, -40 C (scratch deck of the race source) reached 0.403, 0.465 and 0.493 V at
+0.5, 1.0 and 1.5 ns after go, with src at 1.06 V, so the replica never tripped (note 16). With PMOS
+switches whose well is tied to src the same deck gave 0.158, 0.390 and 0.605 V, and src sat at
+0.65 V at ss -40 C, 0.58 V at ss 125 C and 0.56 V at typical, leaving the mirror 0.43, 0.50 and
+0.64 V against a Vdsat of 0.20, 0.27 and 0.23 V. With the well at vdd, body effect put src at
+0.71 V at ss 125 C and left the mirror under Vdsat plus 0.1 V, hence the src-tied well.
 
 3. Matched match lines drove the mirror out of saturation
 =========================================================
@@ -163,3 +168,91 @@ correctly and 0.2 ns corrupted word 0 when the data for word 1 arrived. The hold
 inputs is now 0.8 ns, above the word line's fall at both slow corners, and the macro bench drives
 them at exactly that hold. The bench also found no wire load on wstb or on the address lines in
 the macro netlist; cells/make_array.py now adds 16 fF and 8 fF.
+
+19. Both steering switches off at race start
+============================================
+
+In the search gate, race rises one heavily loaded stage before raceb falls, so for about 0.3 ns
+neither steering switch conducted. src rose 0.16 V, about 6 fC went into the word's line (a
+matched word at 552 mV against the replica's 479 mV at typical) and VBP was kicked up 7 mV. The ML
+switch now takes its gate from a local inverter on go, a helper sink switch follows it through a
+skewed inverter (off only after the ML switch conducts, on again as soon as it opens), and 30 fF of
+cap_cmim holds src through the gate edges. gob stays in the port list and is unused inside.
+
+20. Replica detector against a fraction of vdd
+==============================================
+
+The NMOS detector's trip followed the NMOS threshold. A PMOS pair with a 30 uA tail from vbp now
+compares the replica line with vr, 0.20 of vdd from an rppd divider. An I x R reference followed
+the resistor corner, rose 10% at slow_cold where the detector is slowest, and spread the matched
+level at the sense instant over 452 to 553 mV; the fraction of vdd gives 438 to 488 mV. The trip
+sits near 0.24 V because the search-line edge couples 0.2 to 0.25 V onto every line, and a 0.18 V
+trip fired on that step. With 19 fF on vr the pair's kick raised it 40 mV, so it has 120 fF. An
+auto-zeroed inverter detector was tried and dropped: at ss, -40 C an NMOS pass switch cannot pass
+the line above about 0.45 V.
+
+21. The replica ran ahead of the words
+======================================
+
+The replica's race started from rstb through one light gate, up to 0.1 ns before the words' heavily
+loaded race lines, and its dummy search line rose 0.25 ns early, so at the slow corners its line
+sat 30 to 54 mV above a matched word's at the sense instant. The replica now drives its race and its
+search line through quarter-scale copies of the search gate's race NOR, its inverter and the stb
+buffer, each with a quarter of the load, and its line is 33 to 45 mV below the word's at every
+corner (race bench, schematic). These copies must be resized whenever search_gate is. The matched
+line is about 52 fF, not 35 fF: 35 fF of matched cells, 10 fF of wire, 4.5 fF of latch input and
+2.5 fF of source.
+
+22. Bias lines
+==============
+
+bias_mirror now has two filtered lines from one diode: vbp for the 17 race sources and the
+replica, and vbpt for the 16 latches' trim sources. At 10 uA the diode's 1/gm is 11 to 16 kohm and
+the lines carry about 4.4 pF, so their shared time constant is 50 to 70 ns and a kick cannot settle
+within a cycle; the design keeps every kick small instead. In the race bench VBP at the sense
+instant differs by at most 0.8 mV between a calibration cycle and a search cycle, and vbpt by at
+most 0.1 mV, at all six corners (it was 10.1 mV at typical and 18.0 mV at sf_hot before).
+
+23. Offset bench on a real word
+===============================
+
+The offset bench runs one word on transistors (16 cells, its source and wire, the real latch),
+with the real search gate, replica and bias, and the other 15 sources on 30 fF lines. One
+transient stops at every rising edge; `alter` on a DC source followed by `resume` sets the next
+cycle, which works in ngspice 45 (an `option` change in a stopped transient has no effect, and a
+control vector named like a circuit node silently breaks the alter). The sequence is the 5-bit
+search as tcam_cal runs it, a miss and a match search, then measuring cycles with cal low, in which
+a bench switch holds the line at a bench level until the search lines have risen and then lets it
+float to the sense instant. On the first-cut latch it found the threshold in search cycles 31 mV
+above the calibrated one at typical and 49 mV at fast_hot: in a search the matched word's 16
+stack-top devices are on and add about 15 fF to the line, while the local reference was sized to
+the idle line, so the two inputs no longer kick alike. With every column masked the shift fell to
+0.5 mV. The bench costs 80 to 120 s of CPU a sample, not the 40 s aimed at: it holds about 900
+devices, and neither a looser charge tolerance (0.5 mV error) nor a 100 ps step (moved the code)
+was accurate enough.
+
+24. Drawn blocks from the kit's generators
+==========================================
+
+The generator's own gate contacts leave narrow devices (0.15 and 0.2 um fingers) with Metal1 pads
+under the minimum area and too close to the gate bar, and with full_metal its Metal2 pads break the
+spacing rule. The layout scripts therefore draw every device without gate contacts and add one
+poly bar with a contact above (or below) the fingers, and extend each stripe on Metal1 and Metal2
+to its track. Magic writes rppd without EXTBlock, which layout/extblock.py adds over each rppd's
+pSD. A first routing that took every multi-channel net to a spine at the right edge gave 16.8 fF
+between outm and outr and 5 fF from outm to ml; spines near each net's terminals, tracks packed by
+span, and an empty track and column beside the differential nets brought the latch to 7.3 fF
+between outm and outr and under 1 fF from the outputs to ml.
+
+25. Extraction slows the replica at slow_cold
+=============================================
+
+With the drawn race source extracted, the race bench at ss, 1.08 V, -40 C fired SAE 2.23 ns after
+clk instead of 1.77 ns: rstb to race 0.08 ns, the local switch drive 0.15 ns and the line's rise
+0.28 ns later than on the schematic. Worse, a matched word's line was only 273 mV at the sense
+instant, under vref: the words' go pins now carry their wiring, which the replica's quarter-scale
+race copy does not see, so the replica runs ahead of the words again (note 21). The drawn latch's
+own bench at typical picked code 0 with a 13.8 mV residual and a 0.89 ns split, against code 16,
+0.2 mV and 0.35 ns on the schematic, because its wiring adds 20 to 25 fF to outm, outr and tail. The
+models configuration therefore still simulates the schematics, and the drawn blocks stand in the
+configuration of kind analog with their DRC, LVS and their own row, which the latch misses.

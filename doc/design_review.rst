@@ -8,7 +8,8 @@ arisematch design review of the plan
 The plan was read against the specification by reviewers who had no part in it. Each finding
 below was worked by hand through a concrete case, and the plan was changed before any circuit
 was drawn. No limit was eased. A later reading added two cases (S1 and S2), which were checked
-against the first-cut circuits.
+against the first-cut circuits. A review of the first cut added R9 to R14, each first reproduced on
+the shortest deck that shows it, and the offset bench on a real word added S3.
 
 2. Findings
 ===========
@@ -107,3 +108,67 @@ the test or run that covers it.
        bench drives the inputs at exactly that hold, with consecutive writes of opposite data.
      - own rows write_function and write_hold at every corner; wrong_flags (every word
        follows a write of its inverse)
+   * - R9
+     - The NMOS steering switch clamped the match line near vdd less its threshold at ss,
+       1.08 V, -40 C: one source into 35 fF reached 0.403, 0.465 and 0.493 V at 0.5, 1.0 and
+       1.5 ns, so the replica never fired (39 wrong flags).
+     - breaks function
+     - Fixed. PMOS steering switches in a well tied to src (0.158, 0.390, 0.605 V in the same
+       deck), a local switch drive, a PMOS-pair detector against 0.20 of vdd, and a replica
+       race through quarter-scale copies of the search gate. The replica fires at all six
+       corners (race bench, schematic). Extracted, the source slows the replica and the words
+       by 0.5 ns at slow_cold and leaves a matched line at 273 mV (design notes), so the
+       extracted case is still open.
+     - race bench rows replica_match_level, replica_miss_level; wrong_flags at slow_cold
+   * - R10
+     - With the source in its sink, src sat near 1 V and the mirror was starved, so VBP at the
+       sense instant was 10.1 mV lower in a search than in calibration at typical and 18.0 mV
+       at sf_hot (race bench on the first-cut cells, 17 sources switching).
+     - costs margin
+     - Fixed. src stays within 36 to 84 mV of its sink level, VBP differs by at most 0.8 mV
+       between the two cycles at all six corners, and the trim sources have their own line
+       (vbpt, within 0.1 mV).
+     - race bench row source_steering, with vbp_cal_mv and vbp_search_mv printed
+   * - R11
+     - The local reference kept each decision's kick into the next search. On the first-cut
+       latch the offset bench found ref at the sense instant 19.5 mV below vref in the last
+       calibration trial and 3 to 6 mV above it in the searches after (typical).
+     - breaks the residual row
+     - Fixed. ref is reconnected only after SAE has fallen and the kick has been undone, through
+       a restore network that the line shares in calibration. ref is within 0.07 to 0.28 mV of
+       vref at the sense instant after decisions of both outcomes (latch bench, five corners).
+     - own row latch_ref_restore
+   * - R12
+     - The cascode bias left the trim mirrors 86 mV of drain voltage at slow_cold, fell to
+       0.29 V at fast_hot, and a code change kicked it by 25 mV.
+     - breaks the residual row
+     - Fixed by moving the trim. Binary PMOS sources on their own line steer a current into
+       or past the reference resistor, so no cascode bias is left. Every trim source and sink
+       keeps 116 to 182 mV above saturation, and a new code settles within 0.28 mV one step
+       and 1.15 mV for a step to code 8, 1 ns after its edge (latch bench, five corners).
+     - own row latch_trim_headroom; latch_trim_step
+   * - R13
+     - Offset before trim was 7.8 mV sigma at typical (plan 6 mV) and the residual one-sided.
+     - costs margin
+     - Partly. The input pair is now 2 um2 a side and the cross-coupled NMOS 0.3 um long. The
+       step is 1.97 to 2.11 mV at the five corners and the residual without mismatch lies within
+       -0.55 to +1.38 mV (latch bench). The untrimmed sigma of the new latch was not measured
+       in this work.
+     - offset_untrimmed (reported), residual_offset
+   * - R14
+     - Search delay had little room for extraction: 2.76 ns at ss, 1.08 V, 125 C on the
+       schematic, and the latch took 0.70 to 0.97 ns to decide at slow_cold.
+     - costs rows
+     - Partly. The latch splits its outputs 0.68 to 0.83 ns after SAE at slow_cold with 10 and
+       3 mV inputs (latch bench), clk to SAE is 1.57 and 1.53 ns at ss -40 and 125 C (race
+       bench, schematic). Extraction adds about 0.5 ns at slow_cold, so the row stays open.
+     - search_delay_cold, search_delay_hot
+   * - S3
+     - In a search the matched word's 16 stack-top devices add about 15 fF to the line, which
+       calibration never sees, so the two inputs kick unequally: on the first-cut latch the
+       threshold in a search sat 31 mV above the calibrated one at typical and 49 mV at
+       fast_hot (offset bench; 0.5 mV with every column masked).
+     - breaks the residual row
+     - Measured on the new latch by the same bench in every sign-off run.
+     - residual_offset
+

@@ -4,17 +4,8 @@
 # Run by `make layout`: magic -dnull -noconsole -rcfile <kit magicrc> this file.
 # Writes build/layout/ml_source.gds.
 
-set here [file dirname [file normalize [info script]]]
-source $here/wiring.tcl
-set out [file join [file dirname $here] build layout]
-file mkdir $out
-
-load ml_source -silent
-snap internal
-set dev     {}
-set reached {}
-set tracks  {}
-set quiet   {ml src mlg skg go}
+source [file join [file dirname [file normalize [info script]]] wiring.tcl]
+begin ml_source {ml src mlg skg go}
 
 # ==========================================================================
 # rows, bottom to top

@@ -4,17 +4,8 @@
 # Run by `make layout`: magic -dnull -noconsole -rcfile <kit magicrc> this file.
 # Writes build/layout/sense_latch.gds.
 
-set here [file dirname [file normalize [info script]]]
-source $here/wiring.tcl
-set out [file join [file dirname $here] build layout]
-file mkdir $out
-
-load sense_latch -silent
-snap internal
-set dev     {}
-set reached {}
-set tracks  {}
-set quiet   {xm xr outm outr ml ref tail}
+source [file join [file dirname [file normalize [info script]]] wiring.tcl]
+begin sense_latch {xm xr outm outr ml ref tail}
 
 # ==========================================================================
 # rows, bottom to top

@@ -12,6 +12,19 @@
 # The block is laid out twice: a plan pass that only records positions,
 # and a drawing pass.
 
+# A block's cell, its output folder build/layout, and empty plans.
+proc begin {cell quiet_nets} {
+    global out dev reached tracks quiet
+    set out [file join [file dirname [file dirname [file normalize [info script]]]] build layout]
+    file mkdir $out
+    load $cell -silent
+    snap internal
+    set dev {}
+    set reached {}
+    set tracks {}
+    set quiet $quiet_nets
+}
+
 proc um {value} { return "[format %.3f $value]um" }
 
 proc rect {layer x0 y0 x1 y1} {

@@ -3,10 +3,12 @@
 arisematch is a 16-word by 16-bit NOR-type ternary CAM macro on IHP SG13G2 (sg13_lv devices and
 cap_cmim) for the look-up tables of automotive and industrial network controllers. After reset it
 trims its own match-line sense latches, and it then searches at 200 MHz from 1.08 to 1.32 V and
--40 to 125 C. Each word's match line is precharged to ground and raced by a steered 20 uA source,
-a replica match line times the sense instant, and one PMOS-input StrongARM latch per word, with a
-5-bit binary-weighted current trim, compares the line with a local copy of the 0.30 V reference.
-A successive-approximation search in SystemVerilog (tcam_cal) sets all sixteen trims at once.
+-40 to 125 C. Each word's match line is precharged to ground and raced by a 20 uA source steered
+by PMOS switches, a replica match line with a PMOS-pair detector times the sense instant, and one
+PMOS-input StrongARM latch per word compares the line with a local copy of the 0.30 V reference.
+That copy is restored through a resistor after every decision, and a 5-bit binary current trim
+into the same resistor moves it in steps of about 2 mV. A successive-approximation search in
+SystemVerilog (tcam_cal) sets all sixteen trims at once.
 
 ## Block diagram
 
@@ -15,9 +17,9 @@ A successive-approximation search in SystemVerilog (tcam_cal) sets all sixteen t
  wa[3:0] ─► 4 x address_buffer ─► 16 x wl_driver ─► WL[15:0]   wd[15:0] wc[15:0] ─► 16 x bl_driver ─► bit-line pairs
 
  word i:  16 x tcam_cell ── ML[i] ──┬── ml_source (steered race source, precharge to ground)
-                                    └── sense_latch (cal gate, local reference, StrongARM, trim) ──► match[i], cmp[i]
- rstb ─► replica_ml (16 dummy cells, race source, detector, SAE tree) ─► sae to 16 latches
- ibias ─► bias_mirror ─► VBP to 17 race sources and the trim sources
+                                    └── sense_latch (restore, local reference, StrongARM, trim DAC) ──► match[i], cmp[i]
+ rstb ─► replica_ml (16 dummy cells, race source, PMOS-pair detector, SAE tree) ─► sae to 16 latches
+ ibias ─► bias_mirror ─► VBP to 17 race sources and the detector, VBPT to the 16 trim DACs
  tcam_cal (SystemVerilog, d_cosim in ngspice): cmp[15:0] ─► trim[79:0], cal, cal_done
 ```
 
@@ -65,8 +67,19 @@ All inputs are sampled by the clock. key and kc change at the rising (launching)
 search delay counts from that edge. se, we, wa, wd and wc change after the falling edge and must
 hold for 0.8 ns after it, because the word line is off (10% of vdd) only 0.71 to 0.73 ns after clk
 falls at slow process and 1.08 V (benches/write.sp, both temperatures). The macro bench drives
-these inputs at exactly that hold, with each word written after a write of its inverse. vref is 0.30 V through at most 500 ohm, and
-ibias sinks 10 uA.
+these inputs at exactly that hold, with each word written after a write of its inverse. vref is
+0.30 V through at most 500 ohm, and ibias sinks 10 uA.
+
+## Drawn core
+
+The race source and the sense latch are drawn in Magic from the kit's device generators by one
+short Tcl script each (layout/ml_source.tcl, layout/sense_latch.tcl), sharing the row, channel and
+spine wiring of layout/wiring.tcl. The latch's input pair and both cross-coupled pairs are
+interdigitated in common-centroid rows (ABBA) with a dummy at each end of the input pair, and its
+trim sources sit in one row with the half-step source and the sink bias, flanked by dummies. Both
+blocks pass the kit's DRC and LVS in signoff/arisematch_core.toml, which also runs the project's
+own LU.b and wide-metal spacing script (layout/rules.py) on the GDS. Their pictures are
+doc/ml_source_layout.png and doc/sense_latch_layout.png, written by layout/plot.py.
 
 ## Using it
 
@@ -81,7 +94,9 @@ corner, and the tests run the unit tests and the whole sign-off:
     make check          # pytest tests, then signoff run on each configuration in signoff/
 
 `make check` is what CI runs (.ci/run). Other targets are `make offset` (the latch offset bench at
-typical), `make characterize` (rewrites characterizer/record.json) and `make build`.
+typical), `make layout` (the two GDS files under build/layout), `make plots` (the layout pictures),
+`make crossings` (the block benches at the crossings of the ranges, outside CI, written to
+doc/crossings.rst), `make characterize` (rewrites characterizer/record.json) and `make build`.
 
 ## Repository
 
@@ -89,8 +104,9 @@ typical), `make characterize` (rewrites characterizer/record.json) and `make bui
 |---|---|
 | cells/ | One hand-written SPICE subcircuit per leaf block. tcam_word.spice and arisematch.spice are typed out by make_array.py |
 | rtl/ | tcam_cal (calibration logic), its d_cosim wrapper and its self-checking testbench |
-| benches/ | ngspice decks (macro, offset), the macro's stimulus generator and its measurement script |
+| benches/ | ngspice decks (macro, offset, latch, race, write), the macro's stimulus generator and measurement script, the crossings configuration and its table script |
+| layout/ | Magic scripts of the drawn blocks, the EXTBlock fix-up, the rule script and the picture script |
 | characterizer/ | The device characterizer and its generated record |
 | tests/ | pytest tests, the macro's cases (tests/cases) and planted faults (tests/faults) |
-| signoff/ | The configuration, the locked limits copied from the lock, and the pending list |
-| doc/ | Design review, design notes |
+| signoff/ | The configurations (models and drawn core), the locked limits copied from the lock, and the pending list |
+| doc/ | Design review, design notes, crossings table, layout pictures |
