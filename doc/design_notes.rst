@@ -256,3 +256,24 @@ own bench at typical picked code 0 with a 13.8 mV residual and a 0.89 ns split, 
 0.2 mV and 0.35 ns on the schematic, because its wiring adds 20 to 25 fF to outm, outr and tail. The
 models configuration therefore still simulates the schematics, and the drawn blocks stand in the
 configuration of kind analog with their DRC, LVS and their own row, which the latch misses.
+
+26. Trim moved behind the reference resistor
+============================================
+
+Injected into the integrating nodes through cascodes, the trim set headroom against speed: at
+slow_cold the 16-unit mirror had 85 mV of drain voltage, and a code step from 16 to 8 left vcas
+24.5 mV high 1.5 ns later at typical. The trim is now a steered binary current DAC (0.34 uA unit,
+NMOS steering and return sinks) on the node behind the local reference's restore resistor, so one
+step is the unit current times that resistor, about 2.0 mV at every corner, and does not depend
+on the latch's gm. The reference and, in calibration, the line follow their restore nodes until
+SAE rises and float until SAE has fallen and the pair is back in reset (a tail clamp makes the
+pair leave and regain one state), so a decision's kick undoes itself and a new code settles before
+it is judged. Latch bench, no mismatch: step 1.88 to 2.11 mV, reference error at the sense
+instant under 0.28 mV, trim headroom at least 116 mV, SAE to a 0.6 V split 0.25 to 0.70 ns with
+10 mV inputs at the six corners. Removing the trim from the integrating nodes alone did not speed
+the decision; the wider, shorter pair, a stronger local SAE inverter and a two-stage flag path
+did. The latch's ml pin rose from 4.5 to 9.3 fF and its sae pin from 4.5 to 9.9 fF, which the
+replica's stand-in for the latch input does not yet follow, and the trim draws about 12 uA a latch
+at all times. In an AC run a matched word's line carries 46 fF in a search against 27 fF in
+calibration, which raises the effective threshold for matched lines by about 61 mV with this pair
+(design review S3).

@@ -150,10 +150,13 @@ the test or run that covers it.
    * - R13
      - Offset before trim was 7.8 mV sigma at typical (plan 6 mV) and the residual one-sided.
      - costs margin
-     - Partly. The input pair is now 2 um2 a side and the cross-coupled NMOS 0.3 um long. The
-       step is 1.97 to 2.11 mV at the five corners and the residual without mismatch lies within
-       -0.55 to +1.38 mV (latch bench). The untrimmed sigma of the new latch was not measured
-       in this work.
+     - Partly. The input pair is now 2 um2 a side and the cross-coupled NMOS 0.3 um long. In
+       seeded runs of the latch bench the untrimmed sigma is 5.1 mV at typical and fs_cold,
+       5.4 mV at sf_hot, 3.0 mV at slow_cold and 3.7 mV at ss 125 C, but 9.5 mV at fast_hot,
+       where the 31-step trim covers only 3.3 sigma. With the full search the worst residual of
+       20 samples is 1.83, 1.61, 1.56 and 2.49 mV at typical, sf_hot, slow_cold and fast_hot
+       (means +0.28 to +0.48 mV). A longer pair or cross-coupled PMOS and a narrower tail gave
+       7.5 to 12 mV at fast_hot and slowed typical by up to 0.25 ns.
      - offset_untrimmed (reported), residual_offset
    * - R14
      - Search delay had little room for extraction: 2.76 ns at ss, 1.08 V, 125 C on the
