@@ -12,7 +12,7 @@ GENERATED := cells/tcam_word.spice cells/arisematch.spice benches/macro_stimulus
 VVP       := build/tcam_cal.vvp
 LAYOUTS   := build/layout/ml_source.gds build/layout/sense_latch.gds
 
-.PHONY: all build layout test signoff check macro offset crossings characterize plots clean
+.PHONY: all build layout rules test signoff check macro offset crossings characterize plots clean
 
 all: build
 
@@ -46,7 +46,14 @@ test: build
 signoff: build
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-check: test signoff
+# own LU.b and wide-metal spacing measure on the drawn blocks; it stands in for the rows lu_b and
+# wide_metal_space, which signoff cannot judge from a command that reads no netlist
+rules: $(LAYOUTS)
+	$(PYTHON) layout/rules.py $(LAYOUTS) | tee build/layout/rules.txt
+	@grep -qx "lu_b_failures = 0" build/layout/rules.txt || (echo "make: LU.b failures on the drawn blocks" >&2; exit 1)
+	@grep -qx "wide_space_failures = 0" build/layout/rules.txt || (echo "make: wide-metal spacing failures on the drawn blocks" >&2; exit 1)
+
+check: test rules signoff
 
 # ---------------------------------------------------------------- single benches while designing
 macro: build
