@@ -277,3 +277,12 @@ replica's stand-in for the latch input does not yet follow, and the trim draws a
 at all times. In an AC run a matched word's line carries 46 fF in a search against 27 fF in
 calibration, which raises the effective threshold for matched lines by about 61 mV with this pair
 (design review S3).
+
+27. Time reversal in the Icarus shim at sf_hot
+==============================================
+
+The macro deck at sf_hot stopped with "time reversal (2.0048e-08->2.00346e-08) in Icarus Shim
+VPI": about 47 ps after a rising edge ngspice rejected a step and backed up 13 ps past an event
+that d_cosim had already passed to Icarus. A 40 ps maximum step moved the error to every later
+edge; a reltol of 0.9e-3 instead of 1e-3 gave a run with no reversal, and the deck now sets it. The
+other five corners had shown no reversal with the default.
