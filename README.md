@@ -25,41 +25,56 @@ SystemVerilog (tcam_cal) sets all sixteen trims at once.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/arisematch.toml` as `.ci/run` called it on a
-clean clone of commit 09cd5d7 (2026-12-25), on schematics with estimated wire loads: no block is drawn or extracted
-yet, although the specification asks for an extracted latch in the delay and offset rows. The
-macro figures come from benches/macro.sp (write, calibrate, 32 searches) and the offset figures
-from benches/offset.sp with 20 seeded mismatch samples a corner. signoff/pending lists every row
-that is not met, with its reason.
+Every figure below comes from `signoff run` on each configuration as `.ci/run` called it on a
+clean clone of commit 33cdd5f (2026-12-25), except where a row or the text below names another
+run. The macro, latch, race, write and offset benches simulate the schematics with junction areas and estimated wire loads: the race source and the
+sense latch are drawn and pass DRC and LVS, but their extraction is not fit for the macro yet
+(doc/design_notes.rst, note 25), so no row below is an extracted figure although the
+specification asks for the extracted latch in the delay and offset rows. The macro figures come
+from benches/macro.sp (write, calibrate, 32 searches) and the offset figures from
+benches/offset.sp, one word on transistors with 20 seeded mismatch samples a corner. signoff/pending
+lists every row that is not met, with its reason.
 
 | Row | Limit | Figure | Corner | State |
 |---|---|---|---|---|
-| function_typical: wrong flags | 0 | 0 | typical | met |
-| wrong_flags | 0 | 0 at typical, fast_hot, sf_hot, fs_cold and slow 1.08 V 125 C; 39 at slow_cold | all | open |
+| function_typical: wrong flags | 0 | 0 | typical | met, schematic |
+| wrong_flags | 0 | 0 | all five and slow 1.08 V 125 C | met, schematic |
 | cal_cycles | at most 10 | 8 | every corner | met |
-| search_delay_typical (stretch) | at most 2 ns | 1.75 ns | typical | met, schematic |
-| search_delay_hot | at most 3 ns | 2.76 ns | slow, 1.08 V, 125 C | met, schematic |
-| search_delay_cold | at most 3 ns | no value: SAE never fires | slow_cold | open |
-| energy per search | at most 7 pJ | 5.80 pJ | typical | met |
-| trim_centre (own row) | at most 2 codes from 16 | 1 | typical, no mismatch | met |
-| residual_offset, worst of 20 | at most 3 mV | 2.63 mV | typical | met |
-| | | 1.81 mV | sf_hot | met |
-| | | 3.17 mV (1 of 20 over) | fs_cold | open |
-| | | 31.7 mV (14 of 20 over) | fast_hot | open |
-| | | no value: SAE never fires | slow_cold | open |
-| offset_untrimmed, worst of 20 (reported) | none | 15.0, 19.0, 14.3, 33.7 mV | typical, sf_hot, fs_cold, fast_hot | reported |
+| search_delay_cold | at most 3 ns | 2.61 ns | slow_cold | met, schematic |
+| search_delay_hot | at most 3 ns | 2.33 ns | slow process, 1.08 V, 125 C | met, schematic |
+| search_delay_typical (stretch) | at most 2 ns | 1.60 ns | typical | met, schematic |
+| energy per search | at most 7 pJ | 8.21 pJ | typical | open (5.80 pJ in the first cut) |
+| residual_offset, worst of 20 | at most 3 mV | 40.8 to 52.2 mV slow_cold, 55.7 to 79.8 typical, 45.0 to 73.4 sf_hot (19 runs, one bisection crashed), 64.2 to 87.9 fs_cold, 67.6 to 115.7 fast_hot | five corners | open |
+| trim_centre (own) | at most 2 codes | 0 | typical, no mismatch | met |
+| latch_trim_step (own) | 1 to 4 mV | 1.97 to 2.11 mV | five corners | met, schematic |
+| latch_ref_restore (own) | at most 0.3 mV | 0.065 to 0.284 mV | five corners | met, schematic |
+| latch_trim_headroom (own) | at least 100 mV | 116 to 182 mV | five corners | met, schematic |
+| replica_match_level, replica_miss_level, source_steering (own) | at least 400 mV, at most 200 mV, at most 100 mV | 438 to 488 mV, 55 to 144 mV, 36 to 84 mV | five corners | met, schematic |
+| write_function, write_hold (own) | 0, at most 0.8 ns | 0, 0.34 to 0.71 ns | five corners | met |
 | logic_bench, logic_reset | 0 failures | 0, 0 | none | met |
-| planted fault (inverted SAR decision) | caught | caught | logic bench | met |
-| margin, model_agreement | | not built | | open |
-| flow slack and violations | | not built | | open |
+| drawn blocks: DRC, LVS (signoff run of arisematch_core after 0bcd32a) | 0 errors, match | 0 errors, match | ml_source, sense_latch | met |
+| drawn_trim_step (own, extracted latch, same run) | 1 to 4 mV | 4.43 mV at typical, no value at slow_cold and fast_hot | typical, slow_cold, fast_hot | open |
+| LU.b and wide-metal spacing (own script, `make rules`) | 0 | 0 and 0, worst tie distance 11.5 um | drawn blocks | met |
+| planted faults: inverted SAR decision (CI run), swapped pair finger (arisematch_core run) | caught | caught | logic bench, LVS | met |
+| planted fault: short trim unit (replaced, see below) | caught | the faulted latch bench failed to bracket, which is no catch | latch bench | replaced by a short reference resistor |
+| latch_area (stretch) | reported | 9370 um2 (race source 538 um2) | drawn | reported |
+| margin, model_agreement, flow rows | | not built | | open |
 
 CPU time of the macro deck (ngspice 45, one thread, KLU, 240 ns), from the same run: typical
-1134 s (25.6 points per ns), fast_hot 1147 s, fs_cold 1241 s, sf_hot 996 s, slow_cold 813 s,
-slow process at 125 C 962 s. The deck's maximum step is 50 ps, not the plan's 20 ps (design
-review, R2); it stays under the plan's 60 points per ns. A 20 ns slice of the typical deck, run
-alone, took 87 s of transient analysis (114 s in all) at 26.4 points per ns. The whole CI run
-(.ci/run on a clean clone of commit 09cd5d7, 8 cores) took 51 min 35 s of wall time and ended
-SIGNOFF OPEN.
+1222 s, fast_hot 1251 s, fs_cold 1366 s, sf_hot 1107 s, slow_cold 1110 s, slow process at 125 C
+1066 s of transient analysis. The offset bench took 172 s of analysis a sample (typical, sample 1, on
+a fully loaded machine) against the 40 s aimed at.
+The whole CI run took 54 min 29 s of wall time on 8 cores and ended SIGNOFF FAIL on the
+models configuration, because the planted short trim unit made the latch bench crash instead of
+miss its row; the drawn-core configuration was not reached. Commit 0bcd32a replaces that fault by
+the latch's reference resistor drawn at a quarter of its length. After it, a patched copy's latch
+bench missed latch_trim_step with a value at all five corners (0.52 to 0.59 mV), and `signoff run
+signoff/arisematch_core.toml` ended SIGNOFF OPEN with DRC, LVS, extraction and the layout fault
+passing. `.ci/run` was not run again on a clean clone after 0bcd32a.
+
+The block benches at the crossings of the specification's ranges (slow and cold, fast and hot at
+1.08 V, fast MOS with worst-case passives, slow MOS with best-case passives) are in
+doc/crossings.rst, made by `make crossings` outside CI; every row there is met on the schematics.
 
 ## Port timing
 
