@@ -77,12 +77,12 @@ XRR  vr   vss  vss rppd w=0.5u l=46u  b=0                                       
 XCR  vr   vss  cap_cmim w=9u l=9u                                                                  $ 120 fF holds vr against the pair's gate kick
 
 XPT0 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ tail, three diode units, 30 uA
-XPT1 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPT2 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPT1 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ second tail unit
+XPT2 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ third tail unit, 30 uA in all
 XPA  dml  rml  ct  ct  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ pair in its own well: 4u keeps the tail out of triode at ss 1.08 V -40 C
-XPB  cout vr   ct  ct  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPB  cout vr   ct  ct  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ as XPA, the reference side
 XNA  dml  dml  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ mirror load, sinks the 30 uA at sf 125 C
-XNB  cout dml  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNB  cout dml  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ as XNA
 
 * ==========================================================================
 * sense-enable tree into 16 latches

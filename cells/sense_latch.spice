@@ -17,22 +17,22 @@
 * line to rm while cal is high and sae is low
 XCN1  calr  sae   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ sae input weaker than XGN1's, so calr falls after rse
 XCN2  calr  saed  vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ reconnect only after the unkick
-XCN3  calr  calb  vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCP1  cg1   calb  vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCP2  cg2   saed  cg1   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCP3  calr  sae   cg2   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCN3  calr  calb  vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ clears calr whenever cal is low
+XCP1  cg1   calb  vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ pull-up stack, settled a half cycle ahead
+XCP2  cg2   saed  cg1   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ pull-up stack
+XCP3  calr  sae   cg2   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ pull-up stack
 XTS   ml    calr  rm    vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ cal restore of the line; opens with XRC, its twin on ref
 XRM   vref  rm    vss   rppd w=0.5u l=11.5u b=0                                                       $ same resistor as XRR, so ml and ref see one restore network
 
 * ref to rs while sae is low
 XGN1  rse   sae   vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ fast: rse must fall before the tail rises
-XGN2  rse   saed  vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XGP1  rg    saed  vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XGP2  rse   sae   rg    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGN2  rse   saed  vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ as XGN1
+XGP1  rg    saed  vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ pull-up stack, no race with the fast pull-down
+XGP2  rse   sae   rg    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ pull-up stack
 XGDN  saed  saeb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ slow on purpose: saed falls after the unkick
-XGDP  saed  saeb  vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XGIN  rseb  rse   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XGIP  rseb  rse   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGDP  saed  saeb  vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ balanced against XGDN
+XGIN  rseb  rse   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum, drives one dummy gate
+XGIP  rseb  rse   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ balanced
 XRR   vref  rs    vss   rppd w=0.5u l=11.5u b=0                                                        $ about 5.8 kohm: 0.34 uA a unit gives a 2.0 mV LSB
 XRS   rs    rse   ref   vss  sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u    $ settles ref through XRR in the low phase at slow_cold
 XRD   ref   rseb  ref   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ dummy; with XCR it puts mid-code within 2.5 mV of zero
@@ -43,7 +43,7 @@ XCR   ref   vss   cap_cmim w=4.14u l=4.14u                                      
 * StrongARM, reset while sae is low
 * ==========================================================================
 XNE   saeb  sae   vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u     $ tail driver, 0.1 ns at slow_cold
-XPE   saeb  sae   vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPE   saeb  sae   vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u         $ balanced against XNE
 XP0   tail  saeb  vdd   vdd  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u      $ switch, the pair sets the current
 XNT   tail  saeb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ tail to ground in reset: the pair leaves and regains one state
 XP1   xm    ml    tail  vdd  sg13_lv_pmos w=8u l=0.25u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u      $ 2 um2 for matching, short L for current
@@ -53,9 +53,9 @@ XP4   outr  outm  xr    vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p 
 XN1   outm  outr  vss   vss  sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ L = 0.3u: lower Vt than 0.13u, faster at slow_cold
 XN2   outr  outm  vss   vss  sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ cross-coupled NMOS
 XN3   xm    saeb  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ reset
-XN4   xr    saeb  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XN5   outm  saeb  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XN6   outr  saeb  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN4   xr    saeb  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XN3
+XN5   outm  saeb  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XN3
+XN6   outr  saeb  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XN3
 
 * ==========================================================================
 * trim, a current DAC into the restore resistor of ref
@@ -66,45 +66,45 @@ XN6   outr  saeb  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 * carries no net current at any code.
 
 * bit complements
-XNI0  tb0   trim0 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPI0  tb0   trim0 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI1  tb1   trim1 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPI1  tb1   trim1 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI2  tb2   trim2 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPI2  tb2   trim2 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI3  tb3   trim3 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPI3  tb3   trim3 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI4  tb4   trim4 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPI4  tb4   trim4 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNIC  calb  cal   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPIC  calb  cal   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNI0  tb0   trim0 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum: drives one 0.3u steering gate
+XPI0  tb0   trim0 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ balanced
+XNI1  tb1   trim1 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ as XNI0
+XPI1  tb1   trim1 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XPI0
+XNI2  tb2   trim2 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ as XNI0
+XPI2  tb2   trim2 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XPI0
+XNI3  tb3   trim3 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ as XNI0
+XPI3  tb3   trim3 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XPI0
+XNI4  tb4   trim4 vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ as XNI0
+XPI4  tb4   trim4 vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XPI0
+XNIC  calb  cal   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ as XNI0
+XPIC  calb  cal   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XPI0
 
 * binary sources, clear bits into rs and set bits into vref
 XPM0  d0    vbp   vdd   vdd  sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u      $ unit 0.2u/2u, 0.34 uA against the 4u/1u diode
-XPM1  d1    vbp   vdd   vdd  sg13_lv_pmos w=0.4u l=2u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u
-XPM2  d2    vbp   vdd   vdd  sg13_lv_pmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u
-XPM3  d3    vbp   vdd   vdd  sg13_lv_pmos w=1.6u l=2u ng=8 as=0.364p ad=0.304p ps=5.64u pd=4.64u
+XPM1  d1    vbp   vdd   vdd  sg13_lv_pmos w=0.4u l=2u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u        $ 2 units as 2 fingers
+XPM2  d2    vbp   vdd   vdd  sg13_lv_pmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u        $ 4 units
+XPM3  d3    vbp   vdd   vdd  sg13_lv_pmos w=1.6u l=2u ng=8 as=0.364p ad=0.304p ps=5.64u pd=4.64u        $ 8 units
 XPM4  d4    vbp   vdd   vdd  sg13_lv_pmos w=3.2u l=2u ng=16 as=0.668p ad=0.608p ps=10.28u pd=9.28u    $ 16 units as 16 fingers
 XPMH  dh    vbp   vdd   vdd  sg13_lv_pmos w=0.2u l=4u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u      $ half unit, on rs only while cal is high
 XST0  rs    tb0   d0    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ NMOS steering: the drains sit near 0.3 V
-XSD0  vref  trim0 d0    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XST1  rs    tb1   d1    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSD1  vref  trim1 d1    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XST2  rs    tb2   d2    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSD2  vref  trim2 d2    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XST3  rs    tb3   d3    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSD3  vref  trim3 d3    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XST4  rs    tb4   d4    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSD4  vref  trim4 d4    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSTH  rs    cal   dh    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSDH  vref  calb  dh    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSD0  vref  trim0 d0    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XST1  rs    tb1   d1    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XSD1  vref  trim1 d1    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XST2  rs    tb2   d2    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XSD2  vref  trim2 d2    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XST3  rs    tb3   d3    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XSD3  vref  trim3 d3    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XST4  rs    tb4   d4    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XSD4  vref  trim4 d4    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XSTH  rs    cal   dh    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
+XSDH  vref  calb  dh    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
 
 * return sinks
 XPF   nb    vbp   vdd   vdd  sg13_lv_pmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u      $ 4 units set the sinks
 XNB   nb    nb    vss   vss  sg13_lv_nmos w=1.2u l=1u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u      $ diode, 4 NMOS units
 XNR   rs    nb    vss   vss  sg13_lv_nmos w=4.5u l=1u ng=15 as=0.9p ad=0.9p ps=10.8u pd=10.8u         $ 15 units: rs sits at vref at code 16 in a search
 XNV   vref  nb    vss   vss  sg13_lv_nmos w=4.8u l=1u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u   $ 16.5 units with XNH: vref gets no net current
-XNH   vref  nb    vss   vss  sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNH   vref  nb    vss   vss  sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ half unit, balances XPMH on vref
 
 * ==========================================================================
 * output inverters and hold stage, cmp = 1 when ml was above ref
@@ -115,12 +115,12 @@ XIRN  orb   outr  vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 XIRP  orb   outr  vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ as XIMP
 XPHS  h     orb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ set, three times the keeper NMOS
 XPHR  hb    omb   vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ reset
-XNK0  h     hb    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPK0  h     hb    vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNK1  hb    h     vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPK1  hb    h     vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNK0  h     hb    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ keeper, weak so that XPHS and XPHR win
+XPK0  h     hb    vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ keeper
+XNK1  hb    h     vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ keeper
+XPK1  hb    h     vdd   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ keeper
 XNC   cmp   hb    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ drives the kit inverter at the bridge
-XPC   cmp   hb    vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPC   cmp   hb    vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ balanced against XNC
 
 * ==========================================================================
 * flag stage
@@ -128,17 +128,17 @@ XPC   cmp   hb    vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 * Cleared while clk is high and sae is low, and while cal is high. Set
 * only by a match decision with the search strobe high.
 
-XSBN  stbb  stb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSBP  stbb  stb   vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XSBN  stbb  stb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ light: one set-stack gate
+XSBP  stbb  stb   vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ balanced
 XFS1  fs    stbb  vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u        $ set stack into the 20 fF flag load
 XFS2  flag  orb   fs    vdd  sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u        $ set by a match decision
 XFSD  vdd   omb   vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u        $ dummy, loads omb as XFS2 loads orb
-XFC1  flag  clk   fc    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFC2  fc    saeb  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFC1  flag  clk   fc    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ clear stack, clk high
+XFC2  fc    saeb  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ clear stack, sae low
 XFC3  flag  cal   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ clear during calibration
-XFKN  fk    flag  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XFKP  fk    flag  vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFKN  fk    flag  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum, drives the keeper
+XFKP  fk    flag  vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ balanced
 XFHN  flag  fk    vss   vss  sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ weak keeper
-XFHP  flag  fk    vdd   vdd  sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XFHP  flag  fk    vdd   vdd  sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ weak keeper
 
 .ends sense_latch

@@ -286,3 +286,13 @@ VPI": about 47 ps after a rising edge ngspice rejected a step and backed up 13 p
 that d_cosim had already passed to Icarus. A 40 ps maximum step moved the error to every later
 edge; a reltol of 0.9e-3 instead of 1e-3 gave a run with no reversal, and the deck now sets it. The
 other five corners had shown no reversal with the default.
+
+28. A planted fault must leave the bench running
+================================================
+
+The first planted circuit fault drew the latch's 8-unit trim source with 4 units. The step from
+code 15 to 16 then grew to about five units, the latch bench's bisections around the chosen and
+next codes no longer bracketed, and the runs ended with exit 1, which signoff counts as no catch
+(CI run on 33cdd5f). The fault is now the reference resistor drawn at a quarter of its length:
+the bench still brackets and the step falls to 0.52 to 0.59 mV at the five corners, under the
+row's 1 mV.
