@@ -12,7 +12,7 @@ GENERATED := cells/tcam_word.spice cells/arisematch.spice benches/macro_stimulus
 VVP       := build/tcam_cal.vvp
 LAYOUTS   := build/layout/ml_source.gds build/layout/sense_latch.gds
 
-.PHONY: all build layout rules test signoff check macro offset crossings characterize plots clean
+.PHONY: all build layout rules test signoff check macro offset flow crossings characterize plots clean
 
 all: build
 
@@ -61,6 +61,10 @@ macro: build
 
 offset: build
 	$(SIGNOFF) sim $(CONFIG) offset --corner typical
+
+# calibration logic through the stock OpenROAD flow, timed and simulated after routing
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # block benches at the crossings of the ranges, outside CI
 crossings: build
