@@ -2,16 +2,9 @@
 # ==========================================================================
 # run_flow.sh   hardens tcam_cal with the stock OpenROAD flow and checks it
 # ==========================================================================
-# Runs ORFS (ihp-sg13g2, 200 MHz, slow and fast corners) on a copy of the design
-# in a run folder, times the routed layout itself at each Liberty corner with a
-# 5% derate, and runs the RTL testbench on the routed netlist. Prints:
-#   setup_slack_ns, hold_slack_ns (worst over slow and fast), route_violations,
-#   gate_failures, gate_unknown_outputs, flow_cpu_s
-# Exits non-zero if a step fails or a figure cannot be read.
-#
-# Run folder: $CAL_FLOW_RUN, else $SIGNOFF_DIR/flow, else build/flow.
-# Threads: $CAL_FLOW_CORES, 1 by default; on this small block more threads only
-# spin (eight took four times the CPU for a longer run).
+# The run folder is $CAL_FLOW_RUN, else $SIGNOFF_DIR/flow, else build/flow.
+# One thread by default ($CAL_FLOW_CORES): on this small block more threads
+# only spin, and eight took four times the CPU.
 set -euo pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
