@@ -296,6 +296,7 @@ echo "vbpt_cal_mv = $&vbpt_cal_mv"
 echo "vbpt_search_mv = $&vbpt_search_mv"
 echo "src_swing_mv = $&src_swing_mv"
 echo "mirror_vsd_mv = $&mirror_vsd_mv"
+wrdata race_wave.txt v(ml) v(sae)
 .endc
 
 .end
