@@ -1,0 +1,276 @@
+======================================================
+arisematch 16 x 16 ternary CAM macro, IHP SG13G2
+======================================================
+
+1. Description
+==============
+
+arisematch is a 16-word by 16-bit NOR-type ternary content-addressable memory on the IHP SG13G2
+low-voltage devices (sg13_lv_nmos, sg13_lv_pmos) with cap_cmim capacitors and rppd resistors.
+It serves the look-up tables of network controllers. After reset the macro trims its own
+match-line sense latches in 8 clock cycles, and it then searches at 200 MHz from 1.08 to 1.32 V
+and from -40 to 125 C.
+
+Each word's match line is held at ground between searches and raced by a 20 uA source steered by
+PMOS switches when a search is launched. A matched line rises linearly, while a line with one or
+more missing bits settles near the race current times its pull-down stack. A replica match line
+with a PMOS-pair detector fires the sense enable, and one PMOS-input StrongARM latch per word then
+compares its line with a local copy of the 0.30 V reference. That copy is restored through an
+rppd resistor after every decision, and a 5-bit binary current trim into the same resistor moves
+it in steps of about 2 mV. The successive-approximation logic tcam_cal sets all sixteen trims at
+once. A masked key bit or a stored don't-care never causes a miss.
+
+2. Block diagram
+================
+
+The signal path is shown below. The analog core is the subcircuit arisematch
+(cells/arisematch.spice, typed out by cells/make_array.py), and tcam_cal is SystemVerilog that runs
+beside it in ngspice through d_cosim.
+
+.. code-block:: text
+
+    key[15:0] kc[15:0] --> 16 x sl_driver --> SL/SLB[15:0]
+    clk se we cal_done --> search_gate --> stb race pre tg rstb wstb
+    wa[3:0] --> 4 x address_buffer --> 16 x wl_driver --> WL[15:0]
+    wd[15:0] wc[15:0] --> 16 x bl_driver --> bit-line pairs
+
+    word i:  16 x tcam_cell --- ML[i] --+-- ml_source (steered race source, precharge to ground)
+                                        +-- sense_latch (restore, local reference, StrongARM,
+                                            trim DAC) --> match[i], cmp[i]
+    rstb --> replica_ml (16 dummy cells, race source, detector, SAE tree) --> sae to 16 latches
+    ibias --> bias_mirror --> VBP to 17 race sources, VBPT to 16 trim DACs
+    tcam_cal: cmp[15:0] --> trim[79:0], cal, cal_done
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below.
+
+=======================  ======================================  ======
+Parameter                Value                                   Unit
+=======================  ======================================  ======
+Supply vdd               1.08 to 1.32, nominal 1.20              V
+Junction temperature     -40 to 125                              C
+Clock frequency          200 (5 ns period)                       MHz
+Sense reference vref     0.30, from a source of at most 500 ohm  V
+Bias current ibias       10, drawn from the macro's PMOS diode   uA
+=======================  ======================================  ======
+
+The figures in section 7 are taken at the five corners below. The search delay is also taken at
+slow process, 1.08 V and 125 C.
+
+==========  =======  =======  ===========  ==========================
+Corner      Process  vdd (V)  Temp. (C)    Passives (res, cap, hbt)
+==========  =======  =======  ===========  ==========================
+typical     tt       1.20     27           typical
+slow_cold   ss       1.08     -40          wcs
+fast_hot    ff       1.32     125          bcs
+sf_hot      sf       1.08     125          typical
+fs_cold     fs       1.32     -40          typical
+==========  =======  =======  ===========  ==========================
+
+4. Ports
+========
+
+The macro ports are listed below. Every digital input is sampled by the clock, and the rising
+edge launches a write or a search.
+
+===========================  =========  ===========================================================
+Port                         Direction  Function
+===========================  =========  ===========================================================
+vdd, vss                     supply     1.08 to 1.32 V
+clk                          in         200 MHz, the high phase evaluates and the low phase precharges
+rst_n                        in         Asynchronous reset, active low. Its release starts calibration
+we, wa[3:0]                  in         Write enable and word address
+wd[15:0], wc[15:0]           in         Write data and care (0 stores a don't-care)
+se, key[15:0], kc[15:0]      in         Search enable, key and key care (0 masks the bit)
+vref                         analog in  Sense reference, 0.30 V
+ibias                        analog in  10 uA drawn from the macro's bias diode
+match[15:0]                  out        Cleared at every rising edge, set by an accepted search's match
+cal_done                     out        High from the end of calibration until the next reset
+trim[79:0]                   out        Trim codes, word i uses trim[5i+4:5i]
+===========================  =========  ===========================================================
+
+In simulation the analog core and tcam_cal meet at the ports below, each through a kit cell on the
+analog side (sg13g2_buf_1 on the trim, cal and cal_done lines, a kit inverter on each compare line).
+
+===========================  =========  ===========================================================
+Core port                    Direction  Function
+===========================  =========  ===========================================================
+cmpn[15:0]                   out        Inverted latch decision of each word, held until the next one
+trimd[79:0]                  in         Trim codes from tcam_cal, buffered to trim[79:0]
+cald, cal_doned              in         cal and cal_done from tcam_cal, buffered
+===========================  =========  ===========================================================
+
+5. Port timing
+==============
+
+One search or one write takes one 5 ns clock period. The key and its care mask change at the
+launching (rising) edge and are held while clk is high, and the search delay counts from that
+edge. The control and write inputs (se, we, wa, wd, wc) change after the falling edge before the
+launching edge, because the search gate latches se and we while clk is low. They must hold for
+0.8 ns after that falling edge, because the word line of the previous write is off (10% of vdd)
+only 0.71 ns after clk falls at slow_cold (write bench, CI run on 33cdd5f). The macro bench drives
+every input with 50 ps edges and exactly this hold, and writes each word after a write of its
+inverse.
+
+The timing parameters are listed below. The measured word-line fall, search delay and calibration
+length are in section 7.
+
+==================================================  ========  ========  ======
+Parameter                                           Min       Max       Unit
+==================================================  ========  ========  ======
+Clock period                                        5                   ns
+Hold of se, we, wa, wd, wc after clk falls          0.8                 ns
+Search delay, launching edge to valid match flag              3         ns
+Calibration, reset release to cal_done                        10        cycles
+==================================================  ========  ========  ======
+
+A search is refused while cal_done is low or we is high. A refused search toggles no search line
+and starts no race, and every flag stays low in that cycle. A write and a search never share a
+cycle, and writes may run during calibration. match[i] is cleared at every rising edge and set
+within the high phase by a match decision, so it should be sampled late in the cycle (the macro
+bench reads it 4.8 ns after the launching edge).
+
+6. Calibration sequence
+=======================
+
+rst_n clears tcam_cal at once. Its release passes through a two-flop synchronizer, after which a
+one-hot pointer walks from a start slot through the five trim bits, most significant first. Every
+trim starts at mid-code 16. While cal is high, each word's race source stays steered into its
+sink, the precharge stays off and a transmission gate ties the match line to the latch's local
+reference during the low phase, so both inputs float at vref when the replica fires sae in the
+high phase. Every latch decides on its trial code, and tcam_cal samples the decisions at the next
+rising edge. A decision that the line is above the reference clears the trial bit, and the next
+bit is set as the new trial.
+
+The cycles are listed below, counted from the first rising edge after rst_n is released.
+
+=====  ====================================================  ==============================
+Edge   tcam_cal action at the edge                           Latches in the high phase after
+=====  ====================================================  ==============================
+1, 2   reset synchronizer fills                              decide on mid-code 16
+3      start slot, pointer moves to bit 4                    decide on code 16
+4      bit 4 kept or cleared, bit 3 set                      decide on the bit-3 trial
+5      bit 3 kept or cleared, bit 2 set                      decide on the bit-2 trial
+6      bit 2 kept or cleared, bit 1 set                      decide on the bit-1 trial
+7      bit 1 kept or cleared, bit 0 set                      decide on the bit-0 trial
+8      bit 0 kept or cleared, cal_done rises, cal falls      first accepted search possible
+=====  ====================================================  ==============================
+
+Calibration therefore ends at the eighth edge, within the specification's 10 cycles, at every
+corner of the CI run on 33cdd5f. At typical without mismatch every word ended at code 16 in that
+run, within the project's own limit of 2 codes from mid-code.
+
+7. Electrical characteristics
+=============================
+
+.. include:: results.rst
+
+The residual offset row is missed at every corner. On a real word a matched line's 16 conducting
+stack-top devices add about 19 fF that calibration never sees, so the line and the reference are
+kicked unequally and the search threshold sits far above the calibrated one. The latch bench with
+an idle-line load gives a worst residual of 1.56 to 2.49 mV over 20 samples at four corners. The
+energy per search misses its row at 8.21 pJ, because the trim DAC of every latch conducts at all
+times. The decision margin is a figure of the Python model, which is not built yet, so it has no
+value. No figure above is extracted: the drawn latch and race source are not yet fit for the
+macro benches (section 9).
+
+8. Curves
+=========
+
+8.1 Match line at the sense instant
+-----------------------------------
+
+The match line of a full match and of a one-bit miss is shown below from the race bench, at
+typical and at sf_hot, the corner with the lowest matched line. The grey lines mark the sense
+instant (sae at half swing), after which the word race is stopped and the line holds its level.
+
+.. figure:: match_line.png
+
+   Match line of word 0 against time from the launching edge, schematic, race bench run by
+   ``make curves`` (``signoff sim signoff/arisematch.toml race --corner typical,sf_hot``).
+
+8.2 Threshold against trim code
+-------------------------------
+
+The latch threshold against the trim code at each corner is drawn from the model's trim transfer
+record (model/records/trim_transfer.csv) by ``make curves``. That record does not exist yet, so
+this curve is not drawn.
+
+8.3 Residual offset of each mismatch sample
+-------------------------------------------
+
+The offset of each of the 20 mismatch samples at each corner, before and after trim, is shown
+below.
+
+.. figure:: residual_offset.png
+
+   Offset magnitude of the latch on one word, offset bench, schematic, CI run on 33cdd5f. One
+   sf_hot sample gave no value because its bisection did not bracket.
+
+8.4 Search delay against temperature
+------------------------------------
+
+The search delay at slow process and 1.08 V against temperature is shown below, from four macro
+bench runs made by ``make delay-temperature`` (configuration benches/delay_temperature.toml, slow
+process with worst-case passives at -40, 27, 85 and 125 C).
+
+.. figure:: delay_temperature.png
+
+   Search delay, launching edge to valid flag, slow process, 1.08 V, schematic, ``make
+   delay-temperature``.
+
+9. Drawn blocks
+===============
+
+The race source and the sense latch with its trim, local reference and calibration gate are drawn
+in Magic from the kit's device generators (layout/ml_source.tcl, layout/sense_latch.tcl). The
+latch's input pair and both cross-coupled pairs are interdigitated in common-centroid rows with a
+dummy at each end of the input pair, and its trim sources sit in one row flanked by dummies. Both
+blocks pass the kit's DRC and LVS in the drawn-core configuration (signoff run of
+arisematch_core after 0bcd32a).
+
+The areas below are the bounding boxes of the GDS written by ``make layout``.
+
+==============  ==========  ===========  ==========
+Block           Width (um)  Height (um)  Area (um2)
+==============  ==========  ===========  ==========
+sense_latch     108.53      86.34        9370
+ml_source       15.29       35.18        538
+==============  ==========  ===========  ==========
+
+.. figure:: sense_latch_layout.png
+
+   Drawn sense latch, written by ``make plots``.
+
+.. figure:: ml_source_layout.png
+
+   Drawn race source, written by ``make plots``.
+
+Extracted, the latch's wiring adds 20 to 25 fF to its output and tail nodes. Its own bench gives a
+trim step of 4.43 mV at typical with the search ending at code 0, against 2.10 mV on the
+schematic, and no value at slow_cold and fast_hot. The extracted race source delays the replica
+and the words by about 0.5 ns at slow_cold and leaves a matched line at 273 mV at the sense
+instant, under vref. The macro and offset benches therefore still simulate the schematics.
+
+10. Open items
+==============
+
+The parts below are not made yet, and the datasheet gives no figure for them.
+
+========================================  =================================================================
+Item                                      State
+========================================  =================================================================
+Decision margin (6 sigma, 8 stretch)      Python model not built, so the margin and the model agreement
+                                          row have no value
+Threshold against trim code               no trim transfer record yet, so the curve in 8.2 is not drawn
+OpenROAD flow of tcam_cal                 not built, so setup slack, hold slack and route violations
+                                          have no value
+Extracted latch and race source in the    not fit for the macro yet (section 9), so every delay and
+macro                                     offset figure is a schematic figure
+Residual offset and energy                missed (section 7)
+========================================  =================================================================
+
+The size predictions of the latch and race source from the characterizer's record are set beside
+simulation in the Sizing report.
