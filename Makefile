@@ -12,7 +12,8 @@ GENERATED := cells/tcam_word.spice cells/arisematch.spice benches/macro_stimulus
 VVP       := build/tcam_cal.vvp
 LAYOUTS   := build/layout/ml_source.gds build/layout/sense_latch.gds
 
-.PHONY: all build layout rules test signoff check macro offset crossings characterize plots clean
+.PHONY: all build layout rules test signoff check macro offset crossings characterize plots clean \
+        sizing curves results delay-temperature datasheet run-given
 
 all: build
 
@@ -73,6 +74,38 @@ plots: $(LAYOUTS)
 
 characterize:
 	$(PYTHON) characterizer/characterize.py --config signoff/arisematch.limits.toml --out characterizer/record.json
+
+# ---------------------------------------------------------------- datasheet
+# RUN is a sign-off run folder and RUN_NAME the words that name it in the documents, for example
+#   make datasheet RUN=build/signoff/arisematch RUN_NAME="CI run on 33cdd5f" WAVES=build/race_waves
+RUN      ?=
+RUN_NAME ?=
+WAVES    ?= build/race_waves
+
+run-given:
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || (echo "make: give RUN=folder and RUN_NAME=\"name\"" >&2; exit 1)
+
+sizing: build
+	$(PYTHON) doc/sizing_report.py --out doc/sizing_report.rst
+
+results: run-given $(LAYOUTS)
+	$(PYTHON) doc/results_table.py $(RUN) "$(RUN_NAME)" --layout build/layout
+
+# the race bench with its waveforms, at typical and at the corner of the lowest matched line
+$(WAVES)/spec/race/typical/race_wave.txt: benches/race.sp
+	$(SIGNOFF) sim $(CONFIG) race --corner typical,sf_hot -j 2 --out $(WAVES)
+
+curves: run-given $(WAVES)/spec/race/typical/race_wave.txt
+	$(PYTHON) doc/plots.py --run $(RUN) --run-name "$(RUN_NAME)" --waves $(WAVES) \
+	    --waves-name "race bench, signoff sim at typical and sf_hot" \
+	    --delay doc/delay_temperature.csv --trim model/records/trim_transfer.csv
+
+# four macro runs of about 20 min each, two at a time
+delay-temperature: build
+	$(SIGNOFF) sim benches/delay_temperature.toml macro -j 2 --out build/delay_temperature
+	$(PYTHON) doc/plots.py --record-delay build/delay_temperature > doc/delay_temperature.csv
+
+datasheet: results sizing curves
 
 clean:
 	rm -rf build

@@ -25,6 +25,9 @@ SystemVerilog (tcam_cal) sets all sixteen trims at once.
 
 ## Results
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst), with its curves and the electrical
+characteristics below.
+
 Every figure below comes from `signoff run` on each configuration as `.ci/run` called it on a
 clean clone of commit 33cdd5f (2026-12-25), except where a row or the text below names another
 run. The macro, latch, race, write and offset benches simulate the schematics with junction areas and estimated wire loads: the race source and the
