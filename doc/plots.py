@@ -95,7 +95,7 @@ def plot_match_line(waves, waves_name, corners):
         axis.set_xlabel("time from launching edge (ns)")
     axes[0].set_ylabel("match line (mV)")
     axes[0].legend(loc="upper left", fontsize=7)
-    figure.suptitle(f"Match line around the sense instant (grey), schematic, {waves_name}", fontsize=8)
+    figure.suptitle(f"Match line around the sense instant (grey), schematic, {waves_name}", fontsize=8, y=1.03)
     return save(figure, "match_line.png")
 
 
