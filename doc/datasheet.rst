@@ -184,12 +184,15 @@ macro benches (section 9).
 
 The match line of a full match and of a one-bit miss is shown below from the race bench, at
 typical and at sf_hot, the corner with the lowest matched line. The grey lines mark the sense
-instant (sae at half swing), after which the word race is stopped and the line holds its level.
+instant (sae at half swing). The race is stopped by sae, and a matched line rises for about
+0.4 ns more before it holds its level until the precharge. At the sense instant the matched line
+is at 472 mV (typical) and 438 mV (sf_hot), and the one-bit miss at 76 mV and 144 mV.
 
 .. figure:: match_line.png
 
    Match line of word 0 against time from the launching edge, schematic, race bench run by
-   ``make curves`` (``signoff sim signoff/arisematch.toml race --corner typical,sf_hot``).
+   ``make curves`` (``signoff sim signoff/arisematch.toml race --corner typical,sf_hot``) on
+   66438bf. Its printed figures equal those of the CI run on 33cdd5f.
 
 8.2 Threshold against trim code
 -------------------------------
@@ -214,12 +217,26 @@ below.
 
 The search delay at slow process and 1.08 V against temperature is shown below, from four macro
 bench runs made by ``make delay-temperature`` (configuration benches/delay_temperature.toml, slow
-process with worst-case passives at -40, 27, 85 and 125 C).
+process with worst-case passives at -40, 27, 85 and 125 C) on the cells of dc301ff. The delay
+falls as the temperature rises, so the cold end sets the margin to the 3 ns limit.
 
 .. figure:: delay_temperature.png
 
    Search delay, launching edge to valid flag, slow process, 1.08 V, schematic, ``make
-   delay-temperature``.
+   delay-temperature`` on dc301ff.
+
+The figures of the same runs are listed below. Every run calibrated in 8 cycles and gave no wrong
+flag. The energy is the supply energy of the macro bench's energy cycle at 1.08 V, not the
+specification's typical condition of section 7.
+
+===========  ==================  ====================
+Temp. (C)    Search delay (ns)   Energy/search (pJ)
+===========  ==================  ====================
+-40          2.61                6.50
+27           2.50                6.65
+85           2.40                6.67
+125          2.33                6.69
+===========  ==================  ====================
 
 9. Drawn blocks
 ===============
@@ -273,4 +290,7 @@ Residual offset and energy                missed (section 7)
 ========================================  =================================================================
 
 The size predictions of the latch and race source from the characterizer's record are set beside
-simulation in the Sizing report.
+simulation at typical in the Sizing report (section 2). The square-law predictions of the race
+current, the input pair's current and gm and the mirror's headroom fall within 5% of ngspice. The
+match-line capacitance and the decision time constant are predicted without gate capacitance,
+which the record does not hold, and fall short by 37% and 89%.
