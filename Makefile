@@ -95,6 +95,7 @@ results: run-given $(LAYOUTS)
 $(WAVES)/spec/race/typical/race_wave.txt: benches/race.sp
 	$(SIGNOFF) sim $(CONFIG) race --corner typical,sf_hot -j 2 --out $(WAVES)
 
+# matplotlib is not installed by .ci/run, so the curves need `pip install matplotlib` first
 curves: run-given $(WAVES)/spec/race/typical/race_wave.txt
 	$(PYTHON) doc/plots.py --run $(RUN) --run-name "$(RUN_NAME)" --waves $(WAVES) \
 	    --waves-name "race bench, signoff sim at typical and sf_hot" \
@@ -103,7 +104,8 @@ curves: run-given $(WAVES)/spec/race/typical/race_wave.txt
 # four macro runs of about 20 min each, two at a time
 delay-temperature: build
 	$(SIGNOFF) sim benches/delay_temperature.toml macro -j 2 --out build/delay_temperature
-	$(PYTHON) doc/plots.py --record-delay build/delay_temperature > doc/delay_temperature.csv
+	$(PYTHON) doc/plots.py --record-delay build/delay_temperature > build/delay_temperature.csv
+	cp build/delay_temperature.csv doc/delay_temperature.csv
 
 datasheet: results sizing curves
 
