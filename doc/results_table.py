@@ -149,20 +149,19 @@ def judge(spec, values):
     return "met" if low and high else "missed"
 
 
-def plain_row(spec, item, records):
-    where = ", ".join(record["where"] for record in records) or "none"
+def plain_row(item, records, spec):
     values = [float(record["value"]) for record in records]
-    source = sorted({record["netlist"] for record in records})
+    source = "/".join(sorted({record["netlist"] for record in records}))
     if not values:
         text = item["text"] if item else "not in this run"
-        return "", "", "", "none", "none", "not measured: " + text
+        return "", "", "", "none", "not measured: " + text
     verdict = judge(spec, values)
     if len(values) == 1:
-        return "", number(values[0]), "", where, "/".join(source), verdict
-    return number(min(values)), "", number(max(values)), where, "/".join(source), verdict
+        return "", number(values[0]), "", source, verdict
+    return number(min(values)), "", number(max(values)), source, verdict
 
 
-def build_lines(run, name, layout):
+def build_lines(run, layout):
     specs = load_specs()
     _, items = read_report(run)
     values = read_values(run)
@@ -173,7 +172,7 @@ def build_lines(run, name, layout):
             area = layout_area(layout, cell) if layout else None
             lines.append({"parameter": parameter, "condition": condition, "least": "",
                           "typical": number(round(area)) if area else "", "greatest": "",
-                          "limit": "reported", "unit": "um2", "corners": "none",
+                          "limit": "reported", "unit": "um2",
                           "source": "drawn layout" if area else "none",
                           "state": "reported" if area else "not given"})
             continue
@@ -193,13 +192,13 @@ def build_lines(run, name, layout):
                 lines.append({"parameter": parameter, "condition": f"{condition}, {corner}",
                               "least": number(min(present)) if present else "", "typical": "",
                               "greatest": number(max(present)) if present else "",
-                              "limit": limit_text(spec), "unit": unit, "corners": corner,
+                              "limit": limit_text(spec), "unit": unit,
                               "source": source, "state": verdict})
             continue
-        least, typical, greatest, corners, source, verdict = plain_row(spec, item, values.get(row, []))
+        least, typical, greatest, source, verdict = plain_row(item, values.get(row, []), spec)
         lines.append({"parameter": parameter, "condition": condition, "least": least,
                       "typical": typical, "greatest": greatest, "limit": limit_text(spec),
-                      "unit": unit, "corners": corners, "source": source, "state": verdict})
+                      "unit": unit, "source": source, "state": verdict})
     return lines
 
 
@@ -276,7 +275,7 @@ def main(argv=None):
     if args.layout:
         command += f" --layout {args.layout}"
     try:
-        lines = build_lines(args.run, args.name, args.layout)
+        lines = build_lines(args.run, args.layout)
         write_rst(args.rst, lines, args.name, command)
         write_readme(args.readme, lines, args.name, command)
     except (RunError, OSError, ValueError, KeyError) as error:

@@ -185,7 +185,7 @@ def predict(record):
     # race source: mirror from the bias diode
     diode = record.gate_drive("sg13_lv_pmos", "bias diode and one race-source mirror unit")
     mirror = cell_device("ml_source", "XP0")
-    k_mirror, vt_mirror, note_mirror = record.square_law("sg13_lv_pmos", mirror["l"])
+    k_mirror, vt_mirror, _ = record.square_law("sg13_lv_pmos", mirror["l"])
     unit_current = square_law_current(k_mirror, vt_mirror, mirror["w"], mirror["l"], diode["vgs_v"])
     race_current = 2 * unit_current
     mirror_overdrive = diode["vgs_v"] - vt_mirror
@@ -250,7 +250,7 @@ def predict(record):
     rows["decision_tau"] = (c_out / (gm_p + gm_n) * 1e12,
                             f"output junctions {c_out * 1e15:.2f} fF over the cross-coupled gm "
                             f"{(gm_p + gm_n) * 1e3:.3f} mS at vdd/2; no gate capacitance; {note_n}")
-    return rows, {"note_mirror": note_mirror}
+    return rows
 
 
 def word_wire_load():
@@ -560,7 +560,7 @@ def main(argv=None):
     command = "python3 doc/sizing_report.py --out doc/sizing_report.rst"
     try:
         record = Record(RECORD)
-        predictions, _ = predict(record)
+        predictions = predict(record)
         kit = kit_models("ihp-sg13g2")
         simulated = {}
         for folder, (deck, names) in (("op", operating_point_deck(kit, record)),
