@@ -171,7 +171,7 @@ The residual offset row is missed at every corner. On a real word a matched line
 stack-top devices add about 19 fF that calibration never sees, so the line and the reference are
 kicked unequally and the search threshold sits far above the calibrated one. The latch bench with
 an idle-line load gives a worst residual of 1.56 to 2.49 mV over 20 samples at four corners. The
-energy per search misses its row at 8.21 pJ, because the trim DAC of every latch conducts at all
+energy per search misses its row at 8.21 pJ, largely because the trim DAC of every latch conducts at all
 times. The decision margin is a figure of the Python model, which is not built yet, so it has no
 value. No figure above is extracted: the drawn latch and race source are not yet fit for the
 macro benches (section 9).
