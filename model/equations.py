@@ -52,6 +52,14 @@ class Curve:
         return total / steps
 
 
+def slope_resistance(curve, level, delta=2e-3):
+    """dV/dI of a current curve around a level."""
+    rise = curve(level + delta) - curve(level - delta)
+    if rise <= 0.0:
+        raise ModelError(f"the current does not rise with the level near {level:.3f} V")
+    return 2.0 * delta / rise
+
+
 def crossing(first, second, low, high, tolerance=1e-7):
     """Level in [low, high] where two curves meet, by bisection."""
     difference = lambda level: first(level) - second(level)
@@ -83,11 +91,16 @@ def ramp_level(start, current, duration, capacitance):
     return start + current * duration / capacitance
 
 
-def settling_level(current, resistance, capacitance, duration, step, step_age):
-    """One-bit miss: settles towards I_ML R_stack with tau = R_stack C_ML; the search-line step decays alike."""
-    if resistance <= 0.0 or capacitance <= 0.0:
+def settling_level(current, resistance, capacitance, duration, step, step_age, incremental=None):
+    """One-bit miss: settles towards I_ML R_stack with tau = r C_ML; the search-line step decays alike.
+
+    r is the stack's incremental resistance at the settled level, R_stack where none is given.
+    """
+    if incremental is None:
+        incremental = resistance
+    if resistance <= 0.0 or capacitance <= 0.0 or incremental <= 0.0:
         raise ModelError("stack resistance and line capacitance must be positive")
-    tau = resistance * capacitance
+    tau = incremental * capacitance
     return (current * resistance * (1.0 - math.exp(-duration / tau))
             + step * math.exp(-step_age / tau))
 

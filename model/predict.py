@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import equations as eq
 
-LINE_LEVELS = 8
+LINE_LEVELS = 10
 TRIM_CODES  = 32
 COPIES      = 32
 
@@ -29,8 +29,20 @@ class Race:
 class Line:
     levels_v: list
     stack_ua: list           # one-bit miss stack current at each level
-    match_ff: list           # matched line capacitance at each level
-    miss_ff: list
+    ramp_ps: list            # bench-current ramp of a matched line through each level
+    ramp_ua: float
+
+    def capacitance(self):
+        """C = I dt / dV between successive levels, placed at their midpoints."""
+        levels, values = [], []
+        for index in range(1, len(self.levels_v)):
+            rise = self.levels_v[index] - self.levels_v[index - 1]
+            time = (self.ramp_ps[index] - self.ramp_ps[index - 1]) * 1e-12
+            if time <= 0.0:
+                raise eq.ModelError("the ramp's crossing times must rise")
+            levels.append(0.5 * (self.levels_v[index] + self.levels_v[index - 1]))
+            values.append(self.ramp_ua * 1e-6 * time / rise)
+        return eq.Curve(levels, values)
 
 
 @dataclass
@@ -72,8 +84,8 @@ def race_from(values):
 RACE_NAMES = ["sense_ns", "sl_ns", "idle_mv", "held_low_mv", "held_high_mv",
               "q_low_fc", "q_high_fc", "i_low_ua", "i_high_ua"]
 
-LINE_NAMES = [f"{name}_{index}" for index in range(LINE_LEVELS)
-              for name in ("level_v", "stack_ua", "c_match_ff", "c_miss_ff")]
+LINE_NAMES = ["ramp_ua"] + [f"{name}_{index}" for index in range(LINE_LEVELS)
+                            for name in ("level_v", "stack_ua", "ramp_ps")]
 
 LATCH_NAMES = (["vref_mv", "ref_cal_mv", "integration_ps", "inner_mv"]
                + [f"ref_mv_{code}" for code in range(TRIM_CODES)])
@@ -88,7 +100,7 @@ WORD_NAMES = ["match_mv", "miss_mv", "word_sense_ns"]
 
 def line_from(values):
     pick = lambda name: [values[f"{name}_{index}"] for index in range(LINE_LEVELS)]
-    return Line(pick("level_v"), pick("stack_ua"), pick("c_match_ff"), pick("c_miss_ff"))
+    return Line(pick("level_v"), pick("stack_ua"), pick("ramp_ps"), values["ramp_ua"])
 
 
 def latch_from(values):
@@ -108,8 +120,7 @@ def mismatch_from(values):
 
 def match_lines(race, line):
     """V_match and V_miss at the sense instant, in volts, with the terms behind them."""
-    capacitance_match = eq.Curve(line.levels_v, [value * 1e-15 for value in line.match_ff])
-    capacitance_miss = eq.Curve(line.levels_v, [value * 1e-15 for value in line.miss_ff])
+    capacitance_line = line.capacitance()
     # no voltage across the stack, no current through it
     stack = eq.Curve([0.0, *line.levels_v], [0.0, *(value * 1e-6 for value in line.stack_ua)])
     held = [level * 1e-3 for level in race.held_mv]
@@ -122,25 +133,27 @@ def match_lines(race, line):
     for _ in range(20):
         level = 0.5 * (start + match)
         duration = charge(level) / current(level)
-        capacitance = capacitance_match.mean(start, match) if match > start else capacitance_match(start)
+        capacitance = capacitance_line.mean(start, match) if match > start else capacitance_line(start)
         match = eq.ramp_level(start, current(level), duration, capacitance)
 
-    # one-bit miss: the stack current meets the source current at the settled level
+    # one-bit miss: the stack current meets the source current at the settled level,
+    # and the line settles there with the stack's incremental resistance
     settled = eq.crossing(stack, current, 1e-6, line.levels_v[-1])
     resistance = settled / stack(settled)
+    incremental = eq.slope_resistance(stack, settled)
     duration = charge(settled) / current(settled)
     step_age = (race.sense_ns - race.sl_ns) * 1e-9
-    miss = eq.settling_level(current(settled), resistance, capacitance_miss(settled),
-                             duration, start, step_age)
+    miss = eq.settling_level(current(settled), resistance, capacitance_line(settled),
+                             duration, start, step_age, incremental)
 
     return {
         "match": match,
         "miss": miss,
         "i_ml_ua": current(settled) * 1e6,
-        "c_ml_ff": capacitance_match.mean(start, match) * 1e15,
+        "c_ml_ff": capacitance_line.mean(start, match) * 1e15,
         "race_ns": duration * 1e9,
         "r_stack_kohm": resistance * 1e-3,
-        "tau_ps": resistance * capacitance_miss(settled) * 1e12,
+        "tau_ps": incremental * capacitance_line(settled) * 1e12,
         "settled_mv": settled * 1e3,
     }
 

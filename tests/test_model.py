@@ -44,6 +44,31 @@ def test_settling_ends_at_current_times_resistance():
     assert level == pytest.approx(0.1, rel=1e-9)
 
 
+def test_incremental_resistance_sets_the_time_constant():
+    level = eq.settling_level(20e-6, 5e3, 40e-15, 0.4e-9, 0.0, 1.0, incremental=10e3)
+    assert level == pytest.approx(0.1 * (1.0 - math.exp(-1.0)), rel=1e-12)
+
+
+def test_slope_of_a_square_law_stack():
+    # I = k (V - V^2 / (2 Vov)): dV/dI = 1 / (k (1 - V / Vov))
+    k, overdrive = 1e-3, 0.5
+    stack = eq.Curve([index * 0.01 for index in range(51)],
+                     [k * (v - v * v / (2 * overdrive)) for v in (index * 0.01 for index in range(51))])
+    assert eq.slope_resistance(stack, 0.2) == pytest.approx(1.0 / (k * (1.0 - 0.2 / overdrive)), rel=1e-3)
+
+
+def test_ramp_capacitance_from_crossing_times():
+    line = predict.Line([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], [100.0, 200.0, 400.0], 20.0)
+    capacitance = line.capacitance()
+    assert capacitance(0.15) == pytest.approx(20e-15, rel=1e-9)
+    assert capacitance(0.25) == pytest.approx(40e-15, rel=1e-9)
+
+
+def test_ramp_that_does_not_rise_fails():
+    with pytest.raises(eq.ModelError):
+        predict.Line([0.1, 0.2], [1.0, 2.0], [200.0, 200.0], 20.0).capacitance()
+
+
 def test_step_decays_with_the_same_time_constant():
     resistance, capacitance = 5e3, 40e-15
     tau = resistance * capacitance
@@ -55,9 +80,10 @@ def test_line_model_on_flat_blocks():
     # constant 20 uA, 50 fF, 5 kohm stack, 0.2 V step, race 0.5 ns, step 0.6 ns old
     race = predict.Race(sense_ns=1.0, sl_ns=0.4, idle_mv=200.0, held_mv=(150.0, 450.0),
                         charge_fc=(10.0, 10.0), current_ua=(20.0, 20.0))
-    levels = [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
+    levels = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+    # 20 uA into 50 fF crosses 50 mV every 125 ps
     line = predict.Line(levels, [level / 5e3 * 1e6 for level in levels],
-                        [50.0] * 8, [50.0] * 8)
+                        [125.0 * (index + 1) for index in range(10)], 20.0)
     lines = predict.match_lines(race, line)
     assert lines["match"] == pytest.approx(0.2 + 20e-6 * 0.5e-9 / 50e-15, rel=1e-6)
     tau = 5e3 * 50e-15
