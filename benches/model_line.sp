@@ -105,13 +105,13 @@ Iramp 0 mlr PULSE(0 20u 0.2n 10p 10p 100n 200n)
 .control
 set num_threads=1
 let k = 0
-foreach level 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
+foreach level 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8
   alter vm dc = $level
   alter vx dc = $level
   op
   let stack = 1e6 * (i(vm) - i(vx))
   echo "stack_ua_$&k = $&stack"
-  echo "level_v_$&k = $level"
+  echo "stack_v_$&k = $level"
   let k = k + 1
 end
 
@@ -122,6 +122,7 @@ foreach level 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
   meas tran crossing when v(mlr)=$level rise=1
   let crossing_ps = 1e12 * crossing
   echo "ramp_ps_$&k = $&crossing_ps"
+  echo "ramp_v_$&k = $level"
   let k = k + 1
 end
 echo "ramp_ua = 20"

@@ -100,8 +100,10 @@ def settling_level(current, resistance, capacitance, duration, step, step_age, i
         incremental = resistance
     if resistance <= 0.0 or capacitance <= 0.0 or incremental <= 0.0:
         raise ModelError("stack resistance and line capacitance must be positive")
+    if math.isinf(resistance):
+        return step + current * duration / capacitance
     tau = incremental * capacitance
-    return (current * resistance * (1.0 - math.exp(-duration / tau))
+    return (-current * resistance * math.expm1(-duration / tau)
             + step * math.exp(-step_age / tau))
 
 
@@ -207,7 +209,7 @@ def worst(results, figure):
 
 
 def agreement_pct(model, transistor):
-    """|model - transistor| / transistor, in percent."""
-    if transistor <= 0.0:
-        raise ModelError("the transistor figure must be positive to compare against")
-    return 100.0 * abs(model - transistor) / transistor
+    """|model - transistor| / |transistor|, in percent."""
+    if transistor == 0.0:
+        raise ModelError("the transistor figure is zero, so there is nothing to compare against")
+    return 100.0 * abs(model - transistor) / abs(transistor)

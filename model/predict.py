@@ -2,11 +2,13 @@
 # predict.py   margin and match-line prediction from block figures
 # ==========================================================================
 
+import math
 from dataclasses import dataclass
 
 import equations as eq
 
-LINE_LEVELS = 10
+STACK_LEVELS = 13
+RAMP_LEVELS  = 10
 TRIM_CODES  = 32
 COPIES      = 32
 
@@ -27,20 +29,21 @@ class Race:
 
 @dataclass
 class Line:
-    levels_v: list
-    stack_ua: list           # one-bit miss stack current at each level
+    stack_v: list
+    stack_ua: list           # one-bit miss stack current at each held level
+    ramp_v: list
     ramp_ps: list            # bench-current ramp of a matched line through each level
     ramp_ua: float
 
     def capacitance(self):
         """C = I dt / dV between successive levels, placed at their midpoints."""
         levels, values = [], []
-        for index in range(1, len(self.levels_v)):
-            rise = self.levels_v[index] - self.levels_v[index - 1]
+        for index in range(1, len(self.ramp_v)):
+            rise = self.ramp_v[index] - self.ramp_v[index - 1]
             time = (self.ramp_ps[index] - self.ramp_ps[index - 1]) * 1e-12
-            if time <= 0.0:
+            if time <= 0.0 or rise <= 0.0:
                 raise eq.ModelError("the ramp's crossing times must rise")
-            levels.append(0.5 * (self.levels_v[index] + self.levels_v[index - 1]))
+            levels.append(0.5 * (self.ramp_v[index] + self.ramp_v[index - 1]))
             values.append(self.ramp_ua * 1e-6 * time / rise)
         return eq.Curve(levels, values)
 
@@ -84,8 +87,9 @@ def race_from(values):
 RACE_NAMES = ["sense_ns", "sl_ns", "idle_mv", "held_low_mv", "held_high_mv",
               "q_low_fc", "q_high_fc", "i_low_ua", "i_high_ua"]
 
-LINE_NAMES = ["ramp_ua"] + [f"{name}_{index}" for index in range(LINE_LEVELS)
-                            for name in ("level_v", "stack_ua", "ramp_ps")]
+LINE_NAMES = (["ramp_ua"]
+              + [f"{name}_{index}" for index in range(STACK_LEVELS) for name in ("stack_v", "stack_ua")]
+              + [f"{name}_{index}" for index in range(RAMP_LEVELS) for name in ("ramp_v", "ramp_ps")])
 
 LATCH_NAMES = (["vref_mv", "ref_cal_mv", "integration_ps", "inner_mv"]
                + [f"ref_mv_{code}" for code in range(TRIM_CODES)])
@@ -99,8 +103,9 @@ WORD_NAMES = ["match_mv", "miss_mv", "word_sense_ns"]
 
 
 def line_from(values):
-    pick = lambda name: [values[f"{name}_{index}"] for index in range(LINE_LEVELS)]
-    return Line(pick("level_v"), pick("stack_ua"), pick("ramp_ps"), values["ramp_ua"])
+    pick = lambda name, count: [values[f"{name}_{index}"] for index in range(count)]
+    return Line(pick("stack_v", STACK_LEVELS), pick("stack_ua", STACK_LEVELS),
+                pick("ramp_v", RAMP_LEVELS), pick("ramp_ps", RAMP_LEVELS), values["ramp_ua"])
 
 
 def latch_from(values):
@@ -122,7 +127,7 @@ def match_lines(race, line):
     """V_match and V_miss at the sense instant, in volts, with the terms behind them."""
     capacitance_line = line.capacitance()
     # no voltage across the stack, no current through it
-    stack = eq.Curve([0.0, *line.levels_v], [0.0, *(value * 1e-6 for value in line.stack_ua)])
+    stack = eq.Curve([0.0, *line.stack_v], [0.0, *(value * 1e-6 for value in line.stack_ua)])
     held = [level * 1e-3 for level in race.held_mv]
     charge = eq.Curve(held, [value * 1e-15 for value in race.charge_fc])
     current = eq.Curve(held, [value * 1e-6 for value in race.current_ua])
@@ -138,9 +143,17 @@ def match_lines(race, line):
 
     # one-bit miss: the stack current meets the source current at the settled level,
     # and the line settles there with the stack's incremental resistance
-    settled = eq.crossing(stack, current, 1e-6, line.levels_v[-1])
-    resistance = settled / stack(settled)
-    incremental = eq.slope_resistance(stack, settled)
+    top = line.stack_v[-1]
+    if stack(top) > current(top):
+        settled = eq.crossing(stack, current, 1e-6, top)
+        resistance = settled / stack(settled)
+        incremental = eq.slope_resistance(stack, settled)
+    else:
+        # A stack that never carries I_ML within the table is taken as the resistor
+        # it is at the top level; one that carries nothing leaves a matched line.
+        settled = top
+        resistance = top / stack(top) if stack(top) > 0.0 else math.inf
+        incremental = resistance
     duration = charge(settled) / current(settled)
     step_age = (race.sense_ns - race.sl_ns) * 1e-9
     miss = eq.settling_level(current(settled), resistance, capacitance_line(settled),

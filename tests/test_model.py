@@ -58,7 +58,7 @@ def test_slope_of_a_square_law_stack():
 
 
 def test_ramp_capacitance_from_crossing_times():
-    line = predict.Line([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], [100.0, 200.0, 400.0], 20.0)
+    line = predict.Line([0.1, 0.2], [1.0, 2.0], [0.1, 0.2, 0.3], [100.0, 200.0, 400.0], 20.0)
     capacitance = line.capacitance()
     assert capacitance(0.15) == pytest.approx(20e-15, rel=1e-9)
     assert capacitance(0.25) == pytest.approx(40e-15, rel=1e-9)
@@ -66,7 +66,7 @@ def test_ramp_capacitance_from_crossing_times():
 
 def test_ramp_that_does_not_rise_fails():
     with pytest.raises(eq.ModelError):
-        predict.Line([0.1, 0.2], [1.0, 2.0], [200.0, 200.0], 20.0).capacitance()
+        predict.Line([0.1, 0.2], [1.0, 2.0], [0.1, 0.2], [200.0, 200.0], 20.0).capacitance()
 
 
 def test_step_decays_with_the_same_time_constant():
@@ -83,7 +83,7 @@ def test_line_model_on_flat_blocks():
     levels = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
     # 20 uA into 50 fF crosses 50 mV every 125 ps
     line = predict.Line(levels, [level / 5e3 * 1e6 for level in levels],
-                        [125.0 * (index + 1) for index in range(10)], 20.0)
+                        levels, [125.0 * (index + 1) for index in range(10)], 20.0)
     lines = predict.match_lines(race, line)
     assert lines["match"] == pytest.approx(0.2 + 20e-6 * 0.5e-9 / 50e-15, rel=1e-6)
     tau = 5e3 * 50e-15
@@ -196,9 +196,29 @@ def test_agreement_is_a_magnitude():
     assert eq.agreement_pct(270.0, 300.0) == pytest.approx(10.0)
 
 
-def test_agreement_needs_a_positive_transistor_figure():
+def test_agreement_against_a_reversed_transistor_figure_is_large():
+    assert eq.agreement_pct(300.0, -10.0) == pytest.approx(3100.0)
     with pytest.raises(eq.ModelError):
-        eq.agreement_pct(300.0, -10.0)
+        eq.agreement_pct(300.0, 0.0)
+
+
+def test_open_stack_leaves_a_matched_line():
+    level = eq.settling_level(20e-6, math.inf, 50e-15, 0.5e-9, 0.2, 0.6e-9)
+    assert level == pytest.approx(0.2 + 0.2, rel=1e-12)
+
+
+def test_huge_stack_approaches_the_ramp():
+    level = eq.settling_level(20e-6, 1e12, 50e-15, 0.5e-9, 0.0, 0.6e-9)
+    assert level == pytest.approx(0.2, rel=1e-6)
+
+
+def test_miss_without_a_stack_is_a_matched_line():
+    race = predict.Race(sense_ns=1.0, sl_ns=0.4, idle_mv=200.0, held_mv=(150.0, 450.0),
+                        charge_fc=(10.0, 10.0), current_ua=(20.0, 20.0))
+    levels = [0.1, 0.2, 0.3, 0.4, 0.5]
+    line = predict.Line(levels, [0.0] * 5, levels, [500.0, 750.0, 1000.0, 1250.0, 1500.0], 20.0)
+    lines = predict.match_lines(race, line)
+    assert lines["miss"] == pytest.approx(lines["match"], rel=1e-6)
 
 
 def test_curve_crossing_of_a_resistor_and_a_source():
