@@ -4,6 +4,7 @@
 # ==========================================================================
 
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -90,7 +91,10 @@ def main():
           f"sense noise is an estimate from .noise at frozen bias points, since ngspice has no "
           f"periodic noise analysis")
     for name, style in PRINTED:
-        print(f"{name} = {style.format(result[name])}")
+        if math.isfinite(result[name]):
+            print(f"{name} = {style.format(result[name])}")
+        else:
+            print(f"{name} is unbounded at this corner (no current through the miss stack)")
     print(f"model bench took {time.time() - started:.0f} s")
     return 0
 

@@ -200,16 +200,21 @@ def decision_margin(match, miss, reference, sigma_match_side, sigma_miss_side=No
     return sides[side], side
 
 
-def worst(results, figure):
-    """The entry of a {corner: {figure: value}} mapping with the least value of `figure`."""
+def worst(results, figure, largest=False):
+    """The corner of a {corner: {figure: value}} mapping with the least (or largest) `figure`."""
     if not results:
         raise ModelError("no corner to pick from")
-    corner = min(results, key=lambda name: results[name][figure])
+    pick = max if largest else min
+    corner = pick(results, key=lambda name: results[name][figure])
     return corner, results[corner][figure]
 
 
-def agreement_pct(model, transistor):
-    """|model - transistor| / |transistor|, in percent."""
-    if transistor == 0.0:
-        raise ModelError("the transistor figure is zero, so there is nothing to compare against")
-    return 100.0 * abs(model - transistor) / abs(transistor)
+def agreement_pct(model, transistor, resolution=1.0):
+    """|model - transistor| / |transistor|, in percent.
+
+    A transistor figure under the resolution (a word that does not tell its lines
+    apart) is compared against the resolution, so the figure stays finite.
+    """
+    if resolution <= 0.0:
+        raise ModelError("the comparison needs a positive resolution")
+    return 100.0 * abs(model - transistor) / max(abs(transistor), resolution)

@@ -133,11 +133,22 @@ def merge(corners):
     failures = sum(1 for row in rows if row["state"] != "ok")
     print(f"{RECORD.relative_to(PROJECT)}: {len(rows)} rows, {failures} failed"
           + (f", no run at {', '.join(absent)}" if absent else ""))
+
+    # worst corner for the transistor step against the model's
+    errors = {}
+    for row in rows:
+        if row.get("transistor_step_mv") and row.get("model_step_mv"):
+            error = abs(float(row["transistor_step_mv"]) - float(row["model_step_mv"]))
+            entry = errors.setdefault(row["corner"], {"step_error_mv": 0.0})
+            entry["step_error_mv"] = max(entry["step_error_mv"], error)
+    if errors:
+        corner, error = eq.worst(errors, "step_error_mv", largest=True)
+        print(f"largest step error against the model: {error:.3f} mV at {corner}")
     return 0
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="latch threshold against trim code")
     parser.add_argument("--merge", nargs="*", metavar="CORNER",
                         help="join the corners' parts into the committed record")
     arguments = parser.parse_args()

@@ -191,6 +191,13 @@ def test_worst_corner_in_either_order(order):
     assert eq.worst(results, "margin_sigma") == ("sf_hot", 35.0)
 
 
+@pytest.mark.parametrize("order", [("typical", "fast_hot"), ("fast_hot", "typical")])
+def test_largest_error_in_either_order(order):
+    figures = {"typical": {"error_mv": 0.4}, "fast_hot": {"error_mv": 1.7}}
+    results = {name: figures[name] for name in order}
+    assert eq.worst(results, "error_mv", largest=True) == ("fast_hot", 1.7)
+
+
 def test_agreement_is_a_magnitude():
     assert eq.agreement_pct(330.0, 300.0) == pytest.approx(10.0)
     assert eq.agreement_pct(270.0, 300.0) == pytest.approx(10.0)
@@ -198,8 +205,11 @@ def test_agreement_is_a_magnitude():
 
 def test_agreement_against_a_reversed_transistor_figure_is_large():
     assert eq.agreement_pct(300.0, -10.0) == pytest.approx(3100.0)
-    with pytest.raises(eq.ModelError):
-        eq.agreement_pct(300.0, 0.0)
+
+
+def test_agreement_against_a_vanished_difference_uses_the_resolution():
+    assert eq.agreement_pct(0.5, 0.0) == pytest.approx(50.0)
+    assert eq.agreement_pct(300.0, 0.0) == pytest.approx(30000.0)
 
 
 def test_open_stack_leaves_a_matched_line():
