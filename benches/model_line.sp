@@ -71,8 +71,10 @@ Vx    mlx 0 DC 0.25
 * ==========================================================================
 * matched word charged by a bench current
 * ==========================================================================
-* Its source stays in the sink and its precharge opens at 0.1 ns; 20 uA then
-* ramps the line, and the time between levels gives its capacitance.
+* Its source stays in the sink and its precharge opens at 0.1 ns; the bench
+* current then ramps the line, and the time between levels gives C = I dt/dV.
+* Measured so rather than by AC: the small-signal capacitance came out about
+* 8% above the ramp's, which a raced word follows.
 Xr0  mlr slh 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
 Xr1  mlr slh 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
 Xr2  mlr slh 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
@@ -93,7 +95,9 @@ Xsr   mlr vbp 0 vpwr prer vpwr 0 ml_source
 Xlr   mlr vref 0 vpwr vpwr 0 vpwr 0 0 0 0 vpwr 0 vbpt cmpr flagr vpwr 0 sense_latch
 XCwr  mlr 0 cparasitic c=10f
 Vprer prer 0 PULSE({vdd} 0 0.1n 20p 20p 100n 200n)
-Iramp 0 mlr PULSE(0 20u 0.2n 10p 10p 100n 200n)
+.param ramp = 20u
+.csparam ramp = {ramp}
+Iramp 0 mlr PULSE(0 {ramp} 0.2n 10p 10p 100n 200n)
 
 .nodeset v(ibias)={vdd-0.6} v(vbp)={vdd-0.6} v(vbpt)={vdd-0.6}
 
@@ -125,7 +129,8 @@ foreach level 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
   echo "ramp_v_$&k = $level"
   let k = k + 1
 end
-echo "ramp_ua = 20"
+let ramp_ua = 1e6 * ramp
+echo "ramp_ua = $&ramp_ua"
 rusage totiter
 echo model_deck_done
 .endc

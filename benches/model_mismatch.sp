@@ -14,7 +14,7 @@ Vdd   vpwr   0 {vdd}
 Ibias ibias  0 10u
 Xbias ibias  vbp vbpt vpwr 0 bias_mirror
 Vrefs vref_s 0 0.3
-Rrefs vref_s vref 50
+Rrefs vref_s vref 500
 Vml   ml     0 0.3
 Vcal  cal    0 0
 Vb0   trim0  0 {vdd}

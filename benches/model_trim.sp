@@ -67,6 +67,8 @@ Xcmp  cmpb   cmp vpwr 0 sg13g2_inv_1
 Cflag flag   0 20f
 .ic v(xsa.h)=0 v(flag)=0
 
+.nodeset v(ibias)={vdd-0.6} v(vbp)={vdd-0.6} v(vbpt)={vdd-0.6}
+
 * ==========================================================================
 * codes
 * ==========================================================================
