@@ -72,10 +72,11 @@ Cflag flag   0 20f
 * ==========================================================================
 * codes
 * ==========================================================================
-* Each code gets one settling cycle at its expected threshold, then
-* `decisions` cycles of bisection over `window` around it. The expected
-* threshold is the last one less the last step (2 mV to start). A code
-* whose bisection sees only one outcome is reported with no threshold.
+* Each code gets one settling cycle at its expected threshold, which also
+* gives the line's offset from the bench level at the sense instant (12 mV
+* at slow_cold), then `decisions` cycles of bisection over `window` around
+* it. The expected threshold is the last one less the last step (2 mV to
+* start). A code whose bisection sees only one outcome has no threshold.
 .control
 set num_threads=1
 save v(sae) v(ml) v(vref) v(cmp)
@@ -97,6 +98,7 @@ let j         = 0
 let level     = 0
 let low_mv    = 1000
 let high_mv   = 1000
+let drive     = 0
 
 while code lt 32
   let bits = code
@@ -113,15 +115,13 @@ while code lt 32
   let v2 = x2 * supply
   let v1 = x1 * supply
   let v0 = x0 * supply
-  let low = expect - window
-  let high = expect + window
   let low_mv = 1000
   let high_mv = 1000
   let j = -1
   while j lt decisions
     let t0 = first + period * cyc
     if j lt 0
-      let level = expect
+      let level = expect + drive
     else
       let level = (low + high) / 2
     end
@@ -152,6 +152,11 @@ while code lt 32
     meas tran ml_v find v(ml) when v(sae)=0.1 rise=1 from=$&tsae
     meas tran vref_v find v(vref) when v(sae)=0.1 rise=1 from=$&tsae
     let input_mv = 1000 * (ml_v - vref_v)
+    if j lt 0
+      let drive = level - input_mv / 1000
+      let low = expect + drive - window
+      let high = expect + drive + window
+    end
     if j ge 0
       if match
         let high = level
@@ -179,7 +184,7 @@ while code lt 32
       end
       let last_thr = thr
       let has_last = 1
-      let expect = (low + high) / 2 - step
+      let expect = thr / 1000 - step
     end
   end
   let code = code + 1
