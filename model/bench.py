@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import equations as eq
+import margin_equations as eq
 import predict
 import simulate
 

@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-import equations as eq
+import margin_equations as eq
 
 STACK_LEVELS = 13
 RAMP_LEVELS  = 10

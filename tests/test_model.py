@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-import equations as eq                                       # noqa: E402
+import margin_equations as eq                                # noqa: E402
 import predict                                               # noqa: E402
 import simulate                                              # noqa: E402
 from simulate import END_MARKER, ParseError, SimulationError  # noqa: E402

@@ -1,5 +1,5 @@
 # ==========================================================================
-# equations.py   match-line, offset and noise equations of the model
+# margin_equations.py   match-line, offset and noise equations
 # ==========================================================================
 
 import math
