@@ -90,7 +90,7 @@ def run_corner():
 
     PARTS.mkdir(parents=True, exist_ok=True)
     with open(PARTS / f"trim_transfer_{corner.name}.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS)
+        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
 
@@ -127,7 +127,7 @@ def merge(corners):
                      "signoff sim model/records.toml trim_transfer), schematic latch\n")
         handle.write("# model_mv: ref against vref in DC; transistor_mv: threshold by bisection "
                      "in search cycles; both against vref\n")
-        writer = csv.DictWriter(handle, COLUMNS, restval="")
+        writer = csv.DictWriter(handle, COLUMNS, restval="", lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
     failures = sum(1 for row in rows if row["state"] != "ok")
@@ -149,12 +149,13 @@ def merge(corners):
 
 def main():
     parser = argparse.ArgumentParser(description="latch threshold against trim code")
-    parser.add_argument("--merge", nargs="*", metavar="CORNER",
-                        help="join the corners' parts into the committed record")
+    parser.add_argument("--merge", nargs="*", metavar="CORNERS",
+                        help="join the corners' parts (names, or one comma-separated list) into the record")
     arguments = parser.parse_args()
     try:
         if arguments.merge is not None:
-            return merge(arguments.merge or CORNERS)
+            corners = [name for entry in arguments.merge for name in entry.split(",") if name]
+            return merge(corners or CORNERS)
         return run_corner()
     except (simulate.SimulationError, simulate.ParseError, eq.ModelError) as error:
         print(f"trim transfer: {error}", file=sys.stderr)
