@@ -11,7 +11,6 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 GENERATED := cells/tcam_word.spice cells/arisematch.spice benches/macro_stimulus.spice
 VVP       := build/tcam_cal.vvp
 LAYOUTS   := build/layout/ml_source.gds build/layout/sense_latch.gds
-comma     := ,
 
 .PHONY: all build layout rules test signoff check macro offset model trim-transfer crossings characterize plots clean
 
@@ -73,7 +72,7 @@ TRIM_CORNERS ?= typical,slow_cold,fast_hot,sf_hot,fs_cold
 
 trim-transfer: build
 	-$(SIGNOFF) sim model/records.toml trim_transfer --corner $(TRIM_CORNERS) -j 2 --out build/signoff/records
-	$(PYTHON) model/trim_transfer.py --merge $(subst $(comma), ,$(TRIM_CORNERS))
+	$(PYTHON) model/trim_transfer.py --merge $(TRIM_CORNERS)
 
 # block benches at the crossings of the ranges, outside CI
 crossings: build
