@@ -12,7 +12,7 @@ GENERATED := cells/tcam_word.spice cells/arisematch.spice benches/macro_stimulus
 VVP       := build/tcam_cal.vvp
 LAYOUTS   := build/layout/ml_source.gds build/layout/sense_latch.gds
 
-.PHONY: all build layout rules test signoff check macro offset flow crossings characterize plots clean \
+.PHONY: all build layout rules test signoff check macro offset flow model trim-transfer crossings characterize plots clean \
         sizing curves results delay-temperature datasheet run-given
 
 all: build
@@ -66,6 +66,18 @@ offset: build
 # calibration logic through the stock OpenROAD flow, timed and simulated after routing
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow
+
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner typical
+
+# ---------------------------------------------------------------- model records, outside CI
+# latch threshold at every trim code and corner, two corners at a time; the
+# record keeps failed codes and corners too
+TRIM_CORNERS ?= typical,slow_cold,fast_hot,sf_hot,fs_cold
+
+trim-transfer: build
+	-$(SIGNOFF) sim model/records.toml trim_transfer --corner $(TRIM_CORNERS) -j 2 --out build/signoff/records
+	$(PYTHON) model/trim_transfer.py --merge $(TRIM_CORNERS)
 
 # block benches at the crossings of the ranges, outside CI
 crossings: build
