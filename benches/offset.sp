@@ -238,7 +238,7 @@ XMH   lvl holdg ml 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * 5 measuring, 6 measuring after a code change (decision not used).
 .control
 set num_threads=1
-save v(cmp) v(ml) v(xsa.ref) v(sae) v(xsa.outm) v(xsa.outr) v(holdg) v(vbp)
+save v(cmp) v(ml) v(vref) v(xsa.ref) v(sae) v(xsa.outm) v(xsa.outr) v(holdg) v(vbp)
 let supply        = @vdd[dc]
 let t_period      = 5e-9
 let t_first       = 2.5e-9
@@ -379,12 +379,13 @@ while k le max_cycles
   * ------------------------------------------------------------------------
   * The level for the next cycle comes from the line's offset against the
   * level in earlier cycles, kept apart by the decision before them: the
-  * reference at SAE depends on that decision.
+  * reference at SAE depends on that decision. The line is read against
+  * vref at the latch, never against ref, which carries the trim.
   let job_done = 0
   if last_kind ge 5
     meas tran ml_v find v(ml) at=$&t_sae > /dev/null
-    meas tran ref_v find v(xsa.ref) at=$&t_sae > /dev/null
-    let x_mv = 1000 * (ml_v - ref_v)
+    meas tran vref_v find v(vref) at=$&t_sae > /dev/null
+    let x_mv = 1000 * (ml_v - vref_v)
     let offset_read = x_mv - 1000 * (level - 0.3)
     if kind_before ge 5
       if history

@@ -4,14 +4,14 @@
 .subckt ml_source ml vbp go gob pre vdd vss
 
 * mirror, two diode units
-XP0 src  vbp  vdd vdd sg13_lv_pmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ unit as the bias diode
-XP1 src  vbp  vdd vdd sg13_lv_pmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ second unit, 2 x 10 uA = 20 uA
+XP0 src  vbp  vdd vdd sg13_lv_pmos w=3u    l=1u    ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u  $ unit as the bias diode
+XP1 src  vbp  vdd vdd sg13_lv_pmos w=3u    l=1u    ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u  $ second unit, 2 x 7.5 uA = 15 uA
 
 * steering, PMOS switches in a well tied to src
-* Each switch passes 20 uA with its gate at vss, so src sits one Vsg above
+* Each switch passes 15 uA with its gate at vss, so src sits one Vsg above
 * vss in every state. The well at src removes the body effect, which left the
 * mirror under Vdsat + 0.1 V at ss 1.08 V 125 C.
-XP2 ml   mlg  src src sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ src near 0.65 V at 20 uA, ss 125 C
+XP2 ml   mlg  src src sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ src near 0.65 V at 15 uA, ss 125 C
 XP3 sink go   src src sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ as the ML switch: src moves under 0.1 V between states
 XP4 sink skg  src src sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ as the ML switch, carries the current alone at race start
 

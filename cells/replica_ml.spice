@@ -76,9 +76,8 @@ XRT  vdd  vr   vss rppd w=0.5u l=183u b=0                                       
 XRR  vr   vss  vss rppd w=0.5u l=46u  b=0                                                          $ 24 kohm: vr = 0.20 vdd, 0.24 V at 1.2 V
 XCR  vr   vss  cap_cmim w=9u l=9u                                                                  $ 120 fF holds vr against the pair's gate kick
 
-XPT0 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ tail, three diode units, 30 uA
-XPT1 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ second tail unit
-XPT2 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ third tail unit, 30 uA in all
+XPT0 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ tail, two diode units, 20 uA
+XPT1 ct   vbp  vdd vdd sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ second tail unit, 20 uA in all
 XPA  dml  rml  ct  ct  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ pair in its own well: 4u keeps the tail out of triode at ss 1.08 V -40 C
 XPB  cout vr   ct  ct  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ as XPA, the reference side
 XNA  dml  dml  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ mirror load, sinks the 30 uA at sf 125 C

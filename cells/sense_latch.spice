@@ -11,8 +11,9 @@
 * small residue is restored. ref follows rs, and the line follows rm in
 * calibration, right up to sae, so a new trim code settles before it is
 * judged. XRC opens with XTS and hands ref the same switch charge that XTS
-* hands the line, so calibration and search see one offset. tg and tgb are
-* not used.
+* hands the line, so calibration and search see one offset. In a search a
+* matched line also carries the channels of its 16 stack-top devices, so
+* XSS adds XCS to ref whenever cal is low. tg and tgb are not used.
 
 * line to rm while cal is high and sae is low
 XCN1  calr  sae   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ sae input weaker than XGN1's, so calr falls after rse
@@ -31,23 +32,26 @@ XGP1  rg    saed  vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204
 XGP2  rse   sae   rg    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ pull-up stack
 XGDN  saed  saeb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ slow on purpose: saed falls after the unkick
 XGDP  saed  saeb  vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ balanced against XGDN
-XGIN  rseb  rse   vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum, drives one dummy gate
-XGIP  rseb  rse   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ balanced
+XGIN  rseb  rse   vss   vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ rseb edge aligned with rse, so XRD cancels XRS at every corner
+XGIP  rseb  rse   vdd   vdd  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u    $ balanced
 XRR   vref  rs    vss   rppd w=0.5u l=11.5u b=0                                                        $ about 5.8 kohm: 0.34 uA a unit gives a 2.0 mV LSB
-XRS   rs    rse   ref   vss  sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u    $ settles ref through XRR in the low phase at slow_cold
-XRD   ref   rseb  ref   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ dummy; with XCR it puts mid-code within 2.5 mV of zero
+XRS   rs    rse   ref   vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u     $ wide: ref and XCS settle through XRR in the low phase at slow_cold
+XRD   ref   rseb  ref   vss  sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u   $ dummy; takes back XRS's switch charge, mid-code at every corner
 XRC   ref   calr  rs    vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ copy of XTS: gives ref the charge that XTS gives ml in cal
-XCR   ref   vss   cap_cmim w=4.14u l=4.14u                                                             $ 26 fF: ref totals the 27 fF word line, so the kick is common
+XCR   ref   vss   cap_cmim w=3.9u l=3.9u                                                               $ 23 fF: with XRS and XRD, ref totals the 27 fF idle word line
+XSS   ref   calb  rx    vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u       $ wide: XCS must follow ref within the kick
+XCS   rx    vss   cap_cmim w=2.9u l=2.9u                                                               $ 13 fF: with XSS's channel, a matched line's 19.3 fF in a search
+XSR   rx    cal   rs    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ holds XCS at rs during calibration
 
 * ==========================================================================
 * StrongARM, reset while sae is low
 * ==========================================================================
-XNE   saeb  sae   vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u     $ tail driver, 0.1 ns at slow_cold
-XPE   saeb  sae   vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u         $ balanced against XNE
-XP0   tail  saeb  vdd   vdd  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u      $ switch, the pair sets the current
+XNE   saeb  sae   vss   vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ tail driver, 0.1 ns at slow_cold
+XPE   saeb  sae   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u       $ balanced against XNE
+XP0   tail  saeb  vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u        $ switch, 1.5 times the pair's W/L
 XNT   tail  saeb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ tail to ground in reset: the pair leaves and regains one state
-XP1   xm    ml    tail  vdd  sg13_lv_pmos w=8u l=0.25u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u      $ 2 um2 for matching, short L for current
-XP2   xr    ref   tail  vdd  sg13_lv_pmos w=8u l=0.25u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u      $ pair, reference side
+XP1   xm    ml    tail  vdd  sg13_lv_pmos w=4u l=0.25u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u      $ 1 um2: offset within the trim range, half the tail charge of 2 um2
+XP2   xr    ref   tail  vdd  sg13_lv_pmos w=4u l=0.25u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u      $ pair, reference side
 XP3   outm  outr  xm    vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u     $ cross-coupled PMOS
 XP4   outr  outm  xr    vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u     $ cross-coupled PMOS
 XN1   outm  outr  vss   vss  sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ L = 0.3u: lower Vt than 0.13u, faster at slow_cold
@@ -100,8 +104,8 @@ XSTH  rs    cal   dh    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 XSDH  vref  calb  dh    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ as XST0
 
 * return sinks
-XPF   nb    vbp   vdd   vdd  sg13_lv_pmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u      $ 4 units set the sinks
-XNB   nb    nb    vss   vss  sg13_lv_nmos w=1.2u l=1u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u      $ diode, 4 NMOS units
+XPF   nb    vbp   vdd   vdd  sg13_lv_pmos w=0.4u l=2u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u        $ 2 units set the sinks
+XNB   nb    nb    vss   vss  sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u        $ diode, 2 NMOS units
 XNR   rs    nb    vss   vss  sg13_lv_nmos w=4.5u l=1u ng=15 as=0.9p ad=0.9p ps=10.8u pd=10.8u         $ 15 units: rs sits at vref at code 16 in a search
 XNV   vref  nb    vss   vss  sg13_lv_nmos w=4.8u l=1u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u   $ 16.5 units with XNH: vref gets no net current
 XNH   vref  nb    vss   vss  sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ half unit, balances XPMH on vref
@@ -130,9 +134,9 @@ XPC   cmp   hb    vdd   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 
 XSBN  stbb  stb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ light: one set-stack gate
 XSBP  stbb  stb   vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ balanced
-XFS1  fs    stbb  vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u        $ set stack into the 20 fF flag load
-XFS2  flag  orb   fs    vdd  sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u        $ set by a match decision
-XFSD  vdd   omb   vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u        $ dummy, loads omb as XFS2 loads orb
+XFS1  fs    stbb  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u        $ set stack into the 20 fF flag load
+XFS2  flag  orb   fs    vdd  sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u        $ set by a match decision
+XFSD  vdd   omb   vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u        $ dummy, loads omb as XFS2 loads orb
 XFC1  flag  clk   fc    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ clear stack, clk high
 XFC2  fc    saeb  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ clear stack, sae low
 XFC3  flag  cal   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ clear during calibration

@@ -93,15 +93,15 @@ ERROR_PATTERN = re.compile(
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 
-def check_log(log, returncode=0):
+def check_log(log, returncode=0, marker=DONE_MARKER, pattern=ERROR_PATTERN):
     """Raise unless ngspice exited cleanly, reported nothing wrong and reached the marker."""
-    complaints = [line.strip() for line in log.splitlines() if ERROR_PATTERN.search(line)]
+    complaints = [line.strip() for line in log.splitlines() if pattern.search(line)]
     if returncode != 0:
         detail = complaints[0] if complaints else "no error line in the log"
         raise SimulationError(f"ngspice exited with status {returncode}: {detail}")
     if complaints:
         raise SimulationError(f"ngspice reported: {complaints[0]}")
-    if not any(line.strip() == DONE_MARKER for line in log.splitlines()):
+    if not any(line.strip() == marker for line in log.splitlines()):
         raise SimulationError("ngspice log ends before the end marker (truncated or aborted run)")
 
 
@@ -134,7 +134,7 @@ def parse_values(log, names):
 # runs
 # --------------------------------------------------------------------------
 
-def run_deck(deck, folder, kit, timeout=600):
+def run_deck(deck, folder, kit, timeout=600, pattern=ERROR_PATTERN, marker=DONE_MARKER):
     """Run one deck with `ngspice -b` in its own folder and return the checked log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -153,7 +153,7 @@ def run_deck(deck, folder, kit, timeout=600):
 
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    check_log(log, result.returncode)
+    check_log(log, result.returncode, marker, pattern)
     return log
 
 

@@ -11,7 +11,7 @@ It serves the look-up tables of network controllers. After reset the macro trims
 match-line sense latches in 8 clock cycles, and it then searches at 200 MHz from 1.08 to 1.32 V
 and from -40 to 125 C.
 
-Each word's match line is held at ground between searches and raced by a 20 uA source steered by
+Each word's match line is held at ground between searches and raced by a 15 uA source steered by
 PMOS switches when a search is launched. A matched line rises linearly, while a line with one or
 more missing bits settles near the race current times its pull-down stack. A replica match line
 with a PMOS-pair detector fires the sense enable, and one PMOS-input StrongARM latch per word then
@@ -138,11 +138,14 @@ bench reads it 4.8 ns after the launching edge).
 rst_n clears tcam_cal at once. Its release passes through a two-flop synchronizer, after which a
 one-hot pointer walks from a start slot through the five trim bits, most significant first. Every
 trim starts at mid-code 16. While cal is high, each word's race source stays steered into its
-sink, the precharge stays off and a transmission gate ties the match line to the latch's local
-reference during the low phase, so both inputs float at vref when the replica fires sae in the
-high phase. Every latch decides on its trial code, and tcam_cal samples the decisions at the next
+sink and the precharge stays off. The latch holds its match line at vref through a restore
+resistor and its local reference at vref plus the trial code's step through an equal resistor,
+right up to sae, and both float while it decides, so the trial code is judged against the latch's
+own offset. Every latch decides on its trial code, and tcam_cal samples the decisions at the next
 rising edge. A decision that the line is above the reference clears the trial bit, and the next
-bit is set as the new trial.
+bit is set as the new trial. In a search the reference also carries a capacitor equal to the
+channels that a matched word's stack-top devices add to its line, so line and reference take the
+same kick when the latch fires in both modes.
 
 The cycles are listed below, counted from the first rising edge after rst_n is released.
 

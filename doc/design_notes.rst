@@ -296,3 +296,65 @@ next codes no longer bracketed, and the runs ended with exit 1, which signoff co
 (CI run on 33cdd5f). The fault is now the reference resistor drawn at a quarter of its length:
 the bench still brackets and the step falls to 0.52 to 0.59 mV at the five corners, under the
 row's 1 mV.
+
+29. Search energy after the new latch
+=====================================
+
+The CI run on 33cdd5f measured 8.21 pJ a search at typical against 7 pJ. A copy of the macro deck
+with every block type on its own supply (not committed) split the energy cycle into 5.79 pJ for the
+16 words, 0.92 pJ for the replica with its detector and SAE tree, 0.92 pJ for the search-line
+drivers and 0.45 pJ for the search gate. The latch bench with the latch's devices on separate
+supplies gave, per latch and search at typical, 60 fC for the trim DAC, 68 fC for the StrongARM
+core, 29 fC for the local SAE inverter, 25 fC for the restore gating and 24 to 45 fC for the output
+and flag stages, so the latches alone took about 4 pJ. The input pair went from 8u to 4u (1 um2
+each side), the tail switch from 8u to 3u, the local SAE inverter to 0.75u and 1.5u, the flag set
+stack from 3u to 2u, the sink-setting branch of the trim from 4 to 2 units, and the replica
+detector's tail from 30 to 20 uA. The first three alone gave 7.57 pJ (`signoff sim` of the macro at
+typical). Two ways to halve the trim current failed the latch's restore row: a doubled reference
+resistor with half the unit current left 0.37 mV at slow_cold and a step of 1.40 mV there, and
+1.5 times the resistor left 0.35 and 0.41 mV at slow_cold and sf_hot. Removing the tail clamp saved
+only 7 fC and left 0.92 mV at slow_cold.
+
+30. The offset bench read the line against the trimmed node
+===========================================================
+
+The offset bench took the line's level at SAE against the local reference ref. Since the trim moved
+behind the reference resistor (note 26), ref carries the trim, so this reading left the trim out:
+in every run the threshold at the chosen code equalled the one at mid-code (70.0 and 69.7 mV for
+typical sample 1 in the CI run on 33cdd5f). The bench now reads the line against vref at the latch.
+
+31. Search-state capacitance on the reference
+=============================================
+
+An AC run of 16 cells on one line gave 15.6 fF with their search line low and 34.8 fF with it high
+and the cells matched: the stack-top devices add their channels, 19.3 fF, only in a search
+(design review S3). ref now gains a cap_cmim through a wide NMOS switch whenever cal is low, and a
+small switch holds that capacitor at rs during calibration so that nothing is shared when it
+connects. On the offset bench (read against ref, before note 30), typical samples 1 and 2 went
+from 70.0 and 65.7 mV with no capacitor to 25.6 and 27.1 mV with 19 fF behind a 1u switch, and to
+3.9 and 6.0 mV behind a 4u switch, whose lower resistance lets the capacitor follow ref within the
+kick. Read against vref, 16 fF behind the 4u switch, whose own channel adds the rest, left
+-0.8 and -2.8 mV at typical, 0.2 and -1.2 mV at fast_hot and -0.6 and -1.9 mV at slow_cold. The
+latch bench's line is now the 16 real cells with their search line high in search cycles, since a
+bench line without the stack-top channels showed the opposite shift and never bracketed.
+
+32. Restore switch for the larger reference
+===========================================
+
+The extra 16 fF on ref in a search slowed its restore through the 5.8 kohm resistor: the latch
+bench left 0.36 to 0.64 mV against the 0.3 mV row. XRS went from 0.7u to 2.4u. Its switch charge
+then moved mid-code with the corner (codes 7 to 17 with no mismatch for a 3u XRS and a 2u dummy),
+because the dummy's gate followed rse through a minimum inverter and cancelled at a different point
+of the edge at each corner. With that inverter at 0.4u and 0.8u the chosen codes lay within 14 to 18
+at four corners, and a 1.45u dummy centres them.
+
+33. Race current
+================
+
+The plan gives each race source 20 uA. With the latch cuts of note 29 the macro still drew 7.41 pJ
+a search at typical (`signoff sim` of the macro), and the 17 sources alone drew about 2 pJ. The
+race bench at the five corners with both currents (detector tail at 20 uA in both) gave, at 20 uA,
+a matched line of 470 to 513 mV at the sense instant, a one-bit miss of 53 to 135 mV and a source
+swing of 36 to 97 mV, and at 15 uA 428 to 473 mV, 39 to 100 mV and 34 to 91 mV. The worst corner
+for the matched line is sf_hot, 428 mV against the 400 mV row, so the sources now carry 15 uA
+(two 3u/1u units of the 4u/1u bias diode). The replica carries the same source and follows.

@@ -17,6 +17,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "characterizer"))
 
+import ngspice_runner  # noqa: E402
 from ngspice_runner import (DONE_MARKER, ParseError, SimulationError, kit_models,  # noqa: E402
                             parse_values, simulator_version)
 
@@ -49,26 +50,7 @@ FAILURE = re.compile(r"\berror\b|\bfatal\b|failed|aborted|too small|no such vect
 
 
 def run_deck(deck, folder, kit, names, timeout=1800):
-    import subprocess
-
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
-    (folder / "deck.cir").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {timeout} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    complaints = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or complaints:
-        detail = complaints[0] if complaints else f"exit status {result.returncode}"
-        raise SimulationError(f"{folder / 'run.log'}: {detail}")
-    if DONE_MARKER not in (line.strip() for line in log.splitlines()):
-        raise SimulationError(f"{folder / 'run.log'}: ends before the end marker")
+    log = ngspice_runner.run_deck(deck, folder, kit, timeout, pattern=FAILURE)
     return parse_values(log, names)
 
 
@@ -365,8 +347,10 @@ def transient_deck(kit, record):
         "Rsae  sae_s sae 100",
     ]
     # A stiff input would see none of the kick that the tail's rise gives the floating reference,
-    # so each input floats on a copy of the reference capacitor and is set through 1 Mohm.
+    # so each input floats on copies of the reference's capacitors in a search and is set
+    # through 1 Mohm.
     reference_cap = cell_capacitor("sense_latch", "XCR")
+    search_cap = cell_capacitor("sense_latch", "XCS")
     decisions = []
     for magnitude in DECISION_INPUTS_MV:
         for sign, tag in ((1, "p"), (-1, "n")):
@@ -375,6 +359,7 @@ def transient_deck(kit, record):
             lines += [f"V{node} {node}_s vref_s {sign * magnitude * 1e-3:g}",
                       f"R{node} {node}_s {node} 1meg",
                       f"XC{node} {node} 0 {reference_cap}",
+                      f"XS{node} {node} 0 {search_cap}",
                       latch_ports(name, node, "sae", 16)]
             decisions.append((name.lower(), magnitude, tag))
     lines += [
@@ -542,10 +527,10 @@ def compose(record, predictions, simulated, kit_version, build, command):
         "key 1 on every column and the race started at 1 ns. The decision time is the time from the",
         "50% point of sae until the latch outputs are vdd/2 apart, averaged over both input signs to",
         "cancel the latch's own offset, and the time constant is the difference between the 5 mV",
-        "and 50 mV decisions divided by ln 10. Each latch input floats on a copy of the reference",
-        "capacitor, set through 1 Mohm, so that both inputs take the same kick when the tail rises.",
-        "The mirror's saturation voltage and threshold are the",
-        "PSP model's own operating-point values (vdss, vth).",
+        "and 50 mV decisions divided by ln 10. Each latch input floats on copies of the reference's",
+        "two capacitors in a search (XCR and XCS), set through 1 Mohm, so that both inputs take the",
+        "same kick when the tail rises. The mirror's saturation voltage and threshold are the PSP",
+        "model's own operating-point values (vdss, vth).",
         "",
     ]
     return "\n".join(out)

@@ -22,7 +22,7 @@ set rows [list \
     [list XN6 $nmos 0.5  0.13 1 go   {mlg vss}] \
     [list XN7 $nmos 0.5  0.13 1 mlg  {vss skg}]] 1] \
   [list pmos [list \
-    [list XP0 $pmos 4    1    2 vbp  {src vdd src}] \
+    [list XP0 $pmos 3    1    2 vbp  {src vdd src}] \
     [list XP6 $pmos 0.3  0.13 1 go   {mlg vdd}] \
     [list XP7 $pmos 0.15 0.3  1 mlg  {vdd skg}] \
     [list XP2 $pmos 2    0.13 1 mlg  {ml src} 2.0] \

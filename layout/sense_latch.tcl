@@ -21,7 +21,7 @@ set pmos sg13_lv_pmos
 set rows [list \
   [list nmos [list \
     [list XDUM1 $nmos 0.3  1    1  vss  {vss vss}] \
-    [list XNB   $nmos 0.3  1    4  nb   {nb vss nb vss nb}] \
+    [list XNB   $nmos 0.3  1    2  nb   {nb vss nb}] \
     [list XNR   $nmos 0.3  1    15 nb   [concat [lrepeat 7 rs vss] rs vss]] \
     [list XNV   $nmos 0.3  1    16 nb   [concat [lrepeat 8 vref vss] vref]] \
     [list XNH   $nmos 0.3  2    1  nb   {vref vss}] \
@@ -47,8 +47,10 @@ set rows [list \
   [list nmos [list \
     [list XTS   $nmos 0.6  0.13 1  calr {ml rm}] \
     [list XRC   $nmos 0.6  0.13 1  calr {ref rs}] \
-    [list XRS   $nmos 0.7  0.13 1  rse  {rs ref}] \
-    [list XRD   $nmos 0.5  0.13 1  rseb {ref ref}] \
+    [list XRS   $nmos 1.2  0.13 2  rse  {rs ref rs}] \
+    [list XRD   $nmos 1.45 0.13 1  rseb {ref ref}] \
+    [list XSS   $nmos 2    0.13 2  calb {rx ref rx}] \
+    [list XSR   $nmos 0.3  0.13 1  cal  {rs rx}] \
     [list XN3   $nmos 0.3  0.13 1  saeb {xm vss}] \
     [list XN5   $nmos 0.3  0.13 1  saeb {outm vss}] \
     [list XDUM3 $nmos 0.5  0.3  1  vss  {vss vss}] \
@@ -62,11 +64,11 @@ set rows [list \
     [list XNT   $nmos 0.6  0.13 1  saeb {tail vss}] \
     [list XIMN  $nmos 0.3  0.13 1  outm {omb vss}] \
     [list XIRN  $nmos 0.3  0.13 1  outr {vss orb}] \
-    [list XNE   $nmos 1.5  0.13 1  sae  {saeb vss}] \
+    [list XNE   $nmos 0.75 0.13 1  sae  {saeb vss}] \
     [list XGN1  $nmos 1    0.13 1  sae  {rse vss}] \
     [list XGN2  $nmos 1    0.13 1  saed {vss rse}] \
     [list XGDN  $nmos 0.15 0.13 1  saeb {saed vss}] \
-    [list XGIN  $nmos 0.15 0.13 1  rse  {vss rseb}] \
+    [list XGIN  $nmos 0.4  0.13 1  rse  {vss rseb}] \
     [list XCN1  $nmos 0.3  0.13 1  sae  {calr vss}] \
     [list XCN2  $nmos 1    0.13 1  saed {vss calr}] \
     [list XCN3  $nmos 1    0.13 1  calb {calr vss}] \
@@ -82,21 +84,21 @@ set rows [list \
   [list pmos [list \
     [list XP3a  $pmos 0.75 0.13 1  outr {outm xm}] \
     [list XP4a  $pmos 0.75 0.13 1  outm {xr outr}] \
-    [list XDUM5 $pmos 2    0.25 1  vdd  {vdd vdd}] \
-    [list XP1a  $pmos 2    0.25 2  ml   {xm tail xm}] \
-    [list XP2a  $pmos 2    0.25 2  ref  {xr tail xr}] \
-    [list XP2b  $pmos 2    0.25 2  ref  {xr tail xr}] \
-    [list XP1b  $pmos 2    0.25 2  ml   {xm tail xm}] \
-    [list XDUM6 $pmos 2    0.25 1  vdd  {vdd vdd}] \
+    [list XDUM5 $pmos 1    0.25 1  vdd  {vdd vdd}] \
+    [list XP1a  $pmos 1    0.25 2  ml   {xm tail xm}] \
+    [list XP2a  $pmos 1    0.25 2  ref  {xr tail xr}] \
+    [list XP2b  $pmos 1    0.25 2  ref  {xr tail xr}] \
+    [list XP1b  $pmos 1    0.25 2  ml   {xm tail xm}] \
+    [list XDUM6 $pmos 1    0.25 1  vdd  {vdd vdd}] \
     [list XP4b  $pmos 0.75 0.13 1  outm {outr xr}] \
     [list XP3b  $pmos 0.75 0.13 1  outr {xm outm}] \
-    [list XP0   $pmos 4    0.13 2  saeb {tail vdd tail}] \
-    [list XPE   $pmos 3    0.13 1  sae  {saeb vdd}] \
+    [list XP0   $pmos 1.5  0.13 2  saeb {tail vdd tail}] \
+    [list XPE   $pmos 1.5  0.13 1  sae  {saeb vdd}] \
     [list XIMP  $pmos 1.2  0.13 1  outm {omb vdd}] \
     [list XIRP  $pmos 1.2  0.13 1  outr {vdd orb}] \
-    [list XFSD  $pmos 1.5  0.13 2  omb  {vdd vdd vdd}] \
-    [list XFS2  $pmos 1.5  0.13 2  orb  {flag fs flag}] \
-    [list XFS1  $pmos 1.5  0.13 2  stbb {fs vdd fs}] \
+    [list XFSD  $pmos 1    0.13 2  omb  {vdd vdd vdd}] \
+    [list XFS2  $pmos 1    0.13 2  orb  {flag fs flag}] \
+    [list XFS1  $pmos 1    0.13 2  stbb {fs vdd fs}] \
     [list XSBP  $pmos 0.6  0.13 1  stb  {stbb vdd}] \
     [list XFKP  $pmos 0.3  0.13 1  flag {fk vdd}] \
     [list XFHP  $pmos 0.15 0.5  1  fk   {vdd flag}] \
@@ -108,7 +110,7 @@ set rows [list \
     [list XGP1  $pmos 0.6  0.13 1  saed {rg vdd}] \
     [list XGP2  $pmos 0.6  0.13 1  sae  {rse rg}] \
     [list XGDP  $pmos 0.3  0.13 1  saeb {saed vdd}] \
-    [list XGIP  $pmos 0.3  0.13 1  rse  {vdd rseb}] \
+    [list XGIP  $pmos 0.8  0.13 1  rse  {vdd rseb}] \
     [list XCP1  $pmos 0.6  0.13 1  calb {cg1 vdd}] \
     [list XCP2  $pmos 0.6  0.13 1  saed {cg2 cg1}] \
     [list XCP3  $pmos 0.6  0.13 1  sae  {calr cg2}] \
@@ -126,7 +128,7 @@ set rows [list \
     [list XPM1  $pmos 0.2  2    2  vbp {d1 vdd d1}] \
     [list XPM0  $pmos 0.2  2    1  vbp {d0 vdd}] \
     [list XPMH  $pmos 0.2  4    1  vbp {vdd dh}] \
-    [list XPF   $pmos 0.2  2    4  vbp {nb vdd nb vdd nb}] \
+    [list XPF   $pmos 0.2  2    2  vbp {nb vdd nb}] \
     [list XDUM8 $pmos 0.2  2    1  vdd {vdd vdd}]]]]
 
 # ==========================================================================
@@ -191,25 +193,29 @@ proc block {rows left} {
     resistor XRM 2.7 [expr {$base + 1.0}] rm 0.4 $spans
 
     # reference capacitor above the top channel: its top plate reaches ref
-    # through a TopMetal1 strap to a stack, its bottom plate drops to vss
+    # through a TopMetal1 strap to a stack, its bottom plate drops to vss;
+    # the search-state capacitor sits beside it and reaches rx alike
     set cap_x [expr {$left + 2.0}]
     set cap_y [expr {[lindex [dict get $spans [expr {[llength $rows] - 1}]] 1] + 2.6}]
-    set strap [expr {$cap_x + 1.8}]
-    set drop [expr {$cap_x + 4.14 + 1.2 - 0.6}]
-    reach $ctop ref/3 $strap
-    reach $ctop vss/3 $drop
-    if {[dict exists $::tracks $ctop ref/3]} {
-        set cap_y [expr {max($cap_y, [track $ctop ref/3] + 1.0, [track $ctop vss/3] + 1.0)}]
+    set blocked {}
+    foreach {name net x size} [list XCR ref $cap_x 3.9 XCS rx [expr {$cap_x + 6.2}] 2.9] {
+        set strap [expr {$x + 1.8}]
+        set drop [expr {$x + $size + 1.2 - 0.6}]
+        reach $ctop $net/3 $strap
+        reach $ctop vss/3 $drop
+        lappend blocked [list $strap $ctop] [list $drop $ctop]
+        if {![dict exists $::tracks $ctop $net/3]} { continue }
+        set y [expr {max($cap_y, [track $ctop ref/3] + 1.0, [track $ctop rx/3] + 1.0, [track $ctop vss/3] + 1.0)}]
         box 0 0 0 0
-        magic::gencell sg13g2::cap_cmim XCR w 4.14 l 4.14
-        select cell XCR
-        move to [um $cap_x] [um $cap_y]
-        rect m6 [expr {$strap - 0.85}] [expr {[track $ctop ref/3] - 0.85}] [expr {$strap + 0.85}] [expr {$cap_y + 1.2}]
-        stack $strap [track $ctop ref/3] 3 6
-        rect m5 [expr {$drop - 0.2}] [track $ctop vss/3] [expr {$drop + 0.2}] [expr {$cap_y + 0.3}]
+        magic::gencell sg13g2::cap_cmim $name w $size l $size
+        select cell $name
+        move to [um $x] [um $y]
+        rect m6 [expr {$strap - 0.85}] [expr {[track $ctop $net/3] - 0.85}] [expr {$strap + 0.85}] [expr {$y + 1.2}]
+        stack $strap [track $ctop $net/3] 3 6
+        rect m5 [expr {$drop - 0.2}] [track $ctop vss/3] [expr {$drop + 0.2}] [expr {$y + 0.3}]
         stack $drop [track $ctop vss/3] 3 5
     }
-    return [list $width [list [list $strap $ctop] [list $drop $ctop]]]
+    return [list $width $blocked]
 }
 
 set order {}

@@ -5,11 +5,15 @@
 import math
 import os
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parent.parent
 BENCHES = PROJECT / "benches"
+sys.path.insert(0, str(PROJECT / "characterizer"))
+
+import ngspice_runner  # noqa: E402
+from ngspice_runner import ParseError, SimulationError, parse_values  # noqa: E402,F401
 
 END_MARKER = "model_deck_done"
 
@@ -20,16 +24,6 @@ ERROR_PATTERN = re.compile(
     r"|unknown subckt|could not find|can't find|cannot|not converge",
     re.IGNORECASE,
 )
-
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-class ParseError(ValueError):
-    pass
 
 
 # --------------------------------------------------------------------------
@@ -106,40 +100,8 @@ def spiceinit():
 # --------------------------------------------------------------------------
 
 def check_log(log, returncode=0):
-    """Raise unless ngspice exited cleanly, reported nothing wrong and reached the marker."""
-    complaints = [line.strip() for line in log.splitlines() if ERROR_PATTERN.search(line)]
-    if returncode != 0:
-        detail = complaints[0] if complaints else "no error line in the log"
-        raise SimulationError(f"ngspice exited with status {returncode}: {detail}")
-    if complaints:
-        raise SimulationError(f"ngspice reported: {complaints[0]}")
-    if not any(line.strip() == END_MARKER for line in log.splitlines()):
-        raise SimulationError("ngspice log ends before the end marker (truncated or aborted run)")
-
-
-def parse_values(log, names):
-    """Read `name = number` lines; every wanted name must be there exactly once and finite."""
-    wanted = set(names)
-    values = {}
-    for line in log.splitlines():
-        match = VALUE_LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, text = match.group(1), match.group(2)
-        if name in values:
-            raise ParseError(f"{name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ParseError(f"{name}: cannot read {text!r} as a number") from None
-        if not math.isfinite(value):
-            raise ParseError(f"{name}: value {text!r} is not finite")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
-        raise ParseError(f"{len(missing)} value(s) missing from the log: {shown}")
-    return values
+    """Raise unless ngspice exited cleanly, reported nothing wrong and reached the model's marker."""
+    ngspice_runner.check_log(log, returncode, END_MARKER, ERROR_PATTERN)
 
 
 def parse_table(text, columns):
@@ -167,26 +129,19 @@ def parse_table(text, columns):
 # runs
 # --------------------------------------------------------------------------
 
+class _Models:
+    """What the characterizer's runner asks of a kit: the .spiceinit lines."""
+
+    def spiceinit(self):
+        return spiceinit()
+
+
 def run_deck(deck, folder, timeout=900):
     """Run one deck with `ngspice -b` in its own folder and return the checked log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.cir").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {timeout} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    try:
-        check_log(log, result.returncode)
+        return ngspice_runner.run_deck(deck, folder, _Models(), timeout, ERROR_PATTERN, END_MARKER)
     except SimulationError as error:
-        raise SimulationError(f"{folder.name}: {error}") from None
-    return log
+        raise SimulationError(f"{Path(folder).name}: {error}") from None
 
 
 def run_and_parse(template, corner, names, mismatch=False, stdcells=False, params=None,

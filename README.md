@@ -3,7 +3,7 @@
 arisematch is a 16-word by 16-bit NOR-type ternary CAM macro on IHP SG13G2 (sg13_lv devices and
 cap_cmim) for the look-up tables of automotive and industrial network controllers. After reset it
 trims its own match-line sense latches, and it then searches at 200 MHz from 1.08 to 1.32 V and
--40 to 125 C. Each word's match line is precharged to ground and raced by a 20 uA source steered
+-40 to 125 C. Each word's match line is precharged to ground and raced by a 15 uA source steered
 by PMOS switches, a replica match line with a PMOS-pair detector times the sense instant, and one
 PMOS-input StrongARM latch per word compares the line with a local copy of the 0.30 V reference.
 That copy is restored through a resistor after every decision, and a 5-bit binary current trim
@@ -136,9 +136,17 @@ corner, and the tests run the unit tests and the whole sign-off:
     make check          # pytest tests, then signoff run on each configuration in signoff/
 
 `make check` is what CI runs (.ci/run). Other targets are `make offset` (the latch offset bench at
-typical), `make layout` (the two GDS files under build/layout), `make plots` (the layout pictures),
-`make crossings` (the block benches at the crossings of the ranges, outside CI, written to
-doc/crossings.rst), `make characterize` (rewrites characterizer/record.json) and `make build`.
+typical), `make model` (the Python model's bench at typical), `make flow` (tcam_cal through the
+stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate and simulated after
+routing), `make layout` (the two GDS files under build/layout), `make plots` (the layout pictures),
+`make crossings` (the block benches at the crossings of the ranges, written to doc/crossings.rst),
+`make trim-transfer` (the latch threshold at every trim code and corner, recorded in
+model/records/trim_transfer.csv), `make delay-temperature` (the macro's search delay at slow process
+and 1.08 V against temperature, recorded in doc/delay_temperature.csv), `make sizing` (the sizing
+report, doc/sizing_report.rst), `make results` and `make curves` (the results table and the
+datasheet's curves from a named run: `RUN=build/signoff/arisematch RUN_NAME="..."`), `make
+characterize` (rewrites characterizer/record.json) and `make build`. The records, the sizing
+report and the curves are made outside CI; doc/plots.py needs matplotlib.
 
 ## Repository
 
@@ -146,9 +154,11 @@ doc/crossings.rst), `make characterize` (rewrites characterizer/record.json) and
 |---|---|
 | cells/ | One hand-written SPICE subcircuit per leaf block. tcam_word.spice and arisematch.spice are typed out by make_array.py |
 | rtl/ | tcam_cal (calibration logic), its d_cosim wrapper and its self-checking testbench |
-| benches/ | ngspice decks (macro, offset, latch, race, write), the macro's stimulus generator and measurement script, the crossings configuration and its table script |
+| benches/ | ngspice decks (macro, offset, latch, race, write and the model's block decks), the macro's stimulus generator and measurement script, the crossings and delay sweep configurations and the crossings table script |
 | layout/ | Magic scripts of the drawn blocks, the EXTBlock fix-up, the rule script and the picture script |
+| model/ | The Python model of margin and residual offset, its bench, and its records (model/records) |
+| flow/ | The OpenROAD flow script of tcam_cal, its configuration, constraints and timing script |
 | characterizer/ | The device characterizer and its generated record |
 | tests/ | pytest tests, the macro's cases (tests/cases) and planted faults (tests/faults) |
 | signoff/ | The configurations (models and drawn core), the locked limits copied from the lock, and the pending list |
-| doc/ | Design review, design notes, crossings table, layout pictures |
+| doc/ | Datasheet, design review, design notes, sizing report, crossings table, results table, curves and layout pictures, with their scripts |
