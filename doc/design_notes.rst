@@ -333,10 +333,11 @@ small switch holds that capacitor at rs during calibration so that nothing is sh
 connects. On the offset bench (read against ref, before note 30), typical samples 1 and 2 went
 from 70.0 and 65.7 mV with no capacitor to 25.6 and 27.1 mV with 19 fF behind a 1u switch, and to
 3.9 and 6.0 mV behind a 4u switch, whose lower resistance lets the capacitor follow ref within the
-kick. Read against vref, 16 fF behind the 4u switch, whose own channel adds the rest, left
--0.8 and -2.8 mV at typical, 0.2 and -1.2 mV at fast_hot and -0.6 and -1.9 mV at slow_cold. The
-latch bench's line is now the 16 real cells with their search line high in search cycles, since a
-bench line without the stack-top channels showed the opposite shift and never bracketed.
+kick. Read against vref with the restore switch of note 32, 16 fF behind the 4u switch left every
+typical sample between -1.1 and -4.7 mV (mean -3.3 mV), so the capacitor is now 13 fF, and the
+switch's own channel adds the rest. The latch bench's line is now the 16 real cells with their
+search line high in search cycles, since a bench line without the stack-top channels showed the
+opposite shift and never bracketed.
 
 32. Restore switch for the larger reference
 ===========================================
@@ -358,3 +359,16 @@ a matched line of 470 to 513 mV at the sense instant, a one-bit miss of 53 to 13
 swing of 36 to 97 mV, and at 15 uA 428 to 473 mV, 39 to 100 mV and 34 to 91 mV. The worst corner
 for the matched line is sf_hot, 428 mV against the 400 mV row, so the sources now carry 15 uA
 (two 3u/1u units of the 4u/1u bias diode). The replica carries the same source and follows.
+
+34. Residual offset after the search-state capacitor
+====================================================
+
+With 13 fF the offset bench (`signoff sim` on 8f898d4, 20 samples a corner) gave a worst residual
+of 2.86 mV at typical, 2.34 mV at slow_cold, 2.07 mV at sf_hot, 3.39 mV at fast_hot and 3.75 mV at
+fs_cold, against 52 to 116 mV before (attempts 1 and 2 in note 26 and the CI run on 33cdd5f). The
+fast corners sit about 1.9 mV high on average, because a cap_cmim does not follow the stack-top
+channels that it stands for over process and temperature. One sample each at typical and fs_cold
+gave no value: its bisection met decisions that contradicted by 0.2 to 0.4 mV, the size of the
+reference's restore error. The next step is to draw the search-state load as the lumped copy of 16
+matched stacks that it stands for, an NMOS switch of 8u by 0.13u with its gate on calb and a lower
+device held off, so that it follows the cells at every corner.
