@@ -172,6 +172,8 @@ the test or run that covers it.
        threshold in a search sat 31 mV above the calibrated one at typical and 49 mV at
        fast_hot (offset bench; 0.5 mV with every column masked).
      - breaks the residual row
-     - Measured on the new latch by the same bench in every sign-off run.
+     - The reference gains 13 fF through a wide switch whenever cal is low (design notes 31 and
+       34). Worst residual over 20 samples 2.07 to 3.75 mV at the five corners; the fast corners
+       still miss by up to 0.75 mV, because the capacitor does not follow the stack-top channels.
      - residual_offset
 
