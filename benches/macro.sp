@@ -24,10 +24,11 @@ arisematch macro bench: write, calibrate and search 32 keys
 .include ../cells/arisematch.spice
 
 * At sf_hot with the default reltol, ngspice rejected a step about 47 ps after
-* each rising edge and backed up past an event it had already handed to
+* a rising edge and backed up past an event it had already handed to
 * Icarus, which the shim reports as a time reversal and voids the run. A
-* reltol of 0.9e-3 moves the steps off that point.
-.option method=gear klu xtrtol=7 reltol=0.9e-3
+* reltol of 0.9e-3 moved the steps off that point until fast_hot met it
+* too; 0.8e-3 clears both.
+.option method=gear klu xtrtol=7 reltol=0.8e-3
 
 * ==========================================================================
 * supplies and analog inputs

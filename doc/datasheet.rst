@@ -110,7 +110,7 @@ launching (rising) edge and are held while clk is high, and the search delay cou
 edge. The control and write inputs (se, we, wa, wd, wc) change after the falling edge before the
 launching edge, because the search gate latches se and we while clk is low. They must hold for
 0.8 ns after that falling edge, because the word line of the previous write is off (10% of vdd)
-only 0.71 ns after clk falls at slow_cold (write bench, CI run on 33cdd5f). The macro bench drives
+only 0.71 ns after clk falls at slow_cold (write bench, CI run on 145d106). The macro bench drives
 every input with 50 ps edges and exactly this hold, and writes each word after a write of its
 inverse.
 
@@ -161,23 +161,25 @@ Edge   tcam_cal action at the edge                           Latches in the high
 8      bit 0 kept or cleared, cal_done rises, cal falls      first accepted search possible
 =====  ====================================================  ==============================
 
-Calibration therefore ends at the eighth edge, within the specification's 10 cycles, at every
-corner of the CI run on 33cdd5f. At typical without mismatch every word ended at code 16 in that
-run, within the project's own limit of 2 codes from mid-code.
+Calibration therefore ends at the eighth edge, within the specification's 10 cycles, at typical,
+slow_cold, sf_hot, fs_cold and slow process at 125 C in the CI run on 145d106 (its fast_hot macro
+run stopped early, see section 7). At typical without mismatch the words ended within 2 codes of
+mid-code 16 in that run, the project's own limit.
 
 7. Electrical characteristics
 =============================
 
 .. include:: results.rst
 
-The residual offset row is missed at every corner. On a real word a matched line's 16 conducting
-stack-top devices add about 19 fF that calibration never sees, so the line and the reference are
-kicked unequally and the search threshold sits far above the calibrated one. The latch bench with
-an idle-line load gives a worst residual of 1.56 to 2.49 mV over 20 samples at four corners. The
-energy per search misses its row at 8.21 pJ, largely because the trim DAC of every latch conducts at all
-times. The decision margin is a figure of the Python model, which is not built yet, so it has no
-value. No figure above is extracted: the drawn latch and race source are not yet fit for the
-macro benches (section 9).
+The residual offset row is missed at fast_hot and fs_cold by up to 0.75 mV. In a search a matched
+line carries the channels of its 16 stack-top devices, which calibration never sees, and the
+reference gains a fixed 13 fF capacitor in a search to match them. That capacitor matches at
+typical, slow_cold and sf_hot, but not at the fast corners. One sample each at typical and fs_cold
+gives no value, because its bisection meets decisions that contradict within the reference's
+restore error. The decision margin and the model agreement are figures of the Python model
+(model/), whose parameters come from block runs at each corner, and the model's line difference
+agrees with one transistor word within 1.7%. No figure above is extracted: the drawn latch and race
+source are not yet fit for the macro benches (section 9).
 
 8. Curves
 =========
@@ -187,22 +189,25 @@ macro benches (section 9).
 
 The match line of a full match and of a one-bit miss is shown below from the race bench, at
 typical and at sf_hot, the corner with the lowest matched line. The grey lines mark the sense
-instant (sae at half swing). The race is stopped by sae, and a matched line rises for about
-0.4 ns more before it holds its level until the precharge. At the sense instant the matched line
-is at 472 mV (typical) and 438 mV (sf_hot), and the one-bit miss at 76 mV and 144 mV.
+instant (sae at half swing). The race is stopped by sae, and a matched line rises a little more
+before it holds its level until the precharge. At the sense instant the matched line is at 428 mV
+at sf_hot, the lowest of the five corners, and the one-bit miss at 100 mV, the highest.
 
 .. figure:: match_line.png
 
    Match line of word 0 against time from the launching edge, schematic, race bench run by
    ``make curves`` (``signoff sim signoff/arisematch.toml race --corner typical,sf_hot``) on
-   66438bf. Its printed figures equal those of the CI run on 33cdd5f.
+   145d106, whose printed figures equal those of the CI run on 145d106.
 
 8.2 Threshold against trim code
 -------------------------------
 
-The latch threshold against the trim code at each corner is drawn from the model's trim transfer
-record (model/records/trim_transfer.csv) by ``make curves``. That record does not exist yet, so
-this curve is not drawn.
+The latch threshold against the trim code is not drawn. The record (model/records/trim_transfer.csv,
+``make trim-transfer`` at typical and fast_hot on the cells of 145d106) failed at every code: the
+record's line carries no stack-top channels in its search cycles, so against the reference's
+search-state capacitor its bisection sees one outcome only (design notes 36). The model's own DC
+transfer in the same record gives 1.996 mV a code at typical. The latch bench's step at codes 15 and
+16 is in section 7.
 
 8.3 Residual offset of each mismatch sample
 -------------------------------------------
@@ -212,21 +217,22 @@ below.
 
 .. figure:: residual_offset.png
 
-   Offset magnitude of the latch on one word, offset bench, schematic, CI run on 33cdd5f. One
-   sf_hot sample gave no value because its bisection did not bracket.
+   Offset magnitude of the latch on one word, offset bench, schematic, CI run on 145d106. One
+   sample each at typical and fs_cold gave no value because its bisection met contradicting
+   decisions.
 
 8.4 Search delay against temperature
 ------------------------------------
 
 The search delay at slow process and 1.08 V against temperature is shown below, from four macro
 bench runs made by ``make delay-temperature`` (configuration benches/delay_temperature.toml, slow
-process with worst-case passives at -40, 27, 85 and 125 C) on the cells of dc301ff. The delay
-falls as the temperature rises, so the cold end sets the margin to the 3 ns limit.
+process with worst-case passives at -40, 27, 85 and 125 C) on the cells of 8f898d4, which are those
+of 145d106. The delay falls as the temperature rises, so the cold end sets the margin to the 3 ns limit.
 
 .. figure:: delay_temperature.png
 
    Search delay, launching edge to valid flag, slow process, 1.08 V, schematic, ``make
-   delay-temperature`` on dc301ff.
+   delay-temperature`` on 8f898d4.
 
 The figures of the same runs are listed below. Every run calibrated in 8 cycles and gave no wrong
 flag. The energy is the supply energy of the macro bench's energy cycle at 1.08 V, not the
@@ -235,10 +241,10 @@ specification's typical condition of section 7.
 ===========  ==================  ====================
 Temp. (C)    Search delay (ns)   Energy/search (pJ)
 ===========  ==================  ====================
--40          2.61                6.50
-27           2.50                6.65
-85           2.40                6.67
-125          2.33                6.69
+-40          2.63                5.63
+27           2.60                5.61
+85           2.55                5.61
+125          2.50                5.44
 ===========  ==================  ====================
 
 9. Drawn blocks
@@ -249,15 +255,15 @@ in Magic from the kit's device generators (layout/ml_source.tcl, layout/sense_la
 latch's input pair and both cross-coupled pairs are interdigitated in common-centroid rows with a
 dummy at each end of the input pair, and its trim sources sit in one row flanked by dummies. Both
 blocks pass the kit's DRC and LVS in the drawn-core configuration (signoff run of
-arisematch_core after 0bcd32a).
+arisematch_core with --only drc,lvs on 145d106).
 
 The areas below are the bounding boxes of the GDS written by ``make layout``.
 
 ==============  ==========  ===========  ==========
 Block           Width (um)  Height (um)  Area (um2)
 ==============  ==========  ===========  ==========
-sense_latch     108.53      86.34        9370
-ml_source       15.29       35.18        538
+sense_latch     103.65      87.35        9054
+ml_source       15.29       34.18        523
 ==============  ==========  ===========  ==========
 
 .. figure:: sense_latch_layout.png
@@ -268,28 +274,24 @@ ml_source       15.29       35.18        538
 
    Drawn race source, written by ``make plots``.
 
-Extracted, the latch's wiring adds 20 to 25 fF to its output and tail nodes. Its own bench gives a
-trim step of 4.43 mV at typical with the search ending at code 0, against 2.10 mV on the
-schematic, and no value at slow_cold and fast_hot. The extracted race source delays the replica
-and the words by about 0.5 ns at slow_cold and leaves a matched line at 273 mV at the sense
-instant, under vref. The macro and offset benches therefore still simulate the schematics.
+Extracted, the latch's wiring adds 20 to 25 fF to its output and tail nodes and more to its inputs
+than the schematic carries, and its own bench no longer brackets a threshold at the chosen code at
+typical, slow_cold and fast_hot. The extracted race source delayed the replica and the words by
+about 0.5 ns at slow_cold before the present sizes. The macro and offset benches therefore still
+simulate the schematics.
 
 10. Open items
 ==============
 
-The parts below are not made yet, and the datasheet gives no figure for them.
+The items below are not met yet.
 
 ========================================  =================================================================
 Item                                      State
 ========================================  =================================================================
-Decision margin (6 sigma, 8 stretch)      Python model not built, so the margin and the model agreement
-                                          row have no value
-Threshold against trim code               no trim transfer record yet, so the curve in 8.2 is not drawn
-OpenROAD flow of tcam_cal                 not built, so setup slack, hold slack and route violations
-                                          have no value
+Residual offset at fast_hot and fs_cold   up to 3.75 mV against 3 mV (section 7)
 Extracted latch and race source in the    not fit for the macro yet (section 9), so every delay and
 macro                                     offset figure is a schematic figure
-Residual offset and energy                missed (section 7)
+Trim transfer record                      fails at every code on the present latch (section 8.2)
 ========================================  =================================================================
 
 The size predictions of the latch and race source from the characterizer's record are set beside

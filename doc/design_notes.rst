@@ -372,3 +372,26 @@ gave no value: its bisection met decisions that contradicted by 0.2 to 0.4 mV, t
 reference's restore error. The next step is to draw the search-state load as the lumped copy of 16
 matched stacks that it stands for, an NMOS switch of 8u by 0.13u with its gate on calb and a lower
 device held off, so that it follows the cells at every corner.
+
+35. Time reversal at fast_hot
+=============================
+
+With the circuits of note 33 the CI run on 145d106 met the Icarus shim's time reversal of note 27
+at fast_hot (2.0047e-08 back to 2.0031e-08 s), which voided that corner's wrong-flag and
+calibration rows. A reltol of 0.8e-3 moves the steps off that point: with it the six macro runs
+(`signoff sim signoff/arisematch.toml macro` on the cells of 145d106) gave no reversal, no wrong
+flag and 8 calibration cycles at every corner, a search delay of 1.74 ns at typical, 2.63 ns at
+slow_cold, 2.50 ns at slow 125 C, 1.91 ns at sf_hot, 1.49 ns at fs_cold and 1.28 ns at fast_hot, and
+6.70 pJ a search at typical. A deck whose steps can
+still fall on an event would need the bridges to hand Icarus its inputs outside the edges' busy
+steps; the tolerance is the smallest change that clears every corner here.
+
+36. Trim transfer record on the present latch
+=============================================
+
+`make trim-transfer` at typical and fast_hot on the cells of 145d106 failed at all 64 codes: the
+record's deck drives an idle line, so in its search cycles the reference carries the search-state
+capacitor and the line does not, and every bisection saw one outcome. The record keeps those
+failures. Its deck needs the latch bench's line of 16 real cells (note 31). At typical and
+slow_cold the first attempt at low priority also ran past signoff's 30 minutes while CI held the
+machine.

@@ -1,3 +1,6 @@
+# ==========================================================================
+# make_tracks.tcl   routing tracks on the cells' grid
+# ==========================================================================
 # Routing tracks on the cells' grid: 0.48 in x (the site width) and 0.42 in y (a ninth of the row)
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42

@@ -1,3 +1,6 @@
+# ==========================================================================
+# post_cts.tcl   timing repair after the clock tree
+# ==========================================================================
 # After the clock tree: port budgets from the built tree's mean arrival, then the timing repair
 # that SKIP_CTS_REPAIR_TIMING held back (signoff help closing).
 set ::clock_tree_built 1

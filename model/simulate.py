@@ -13,7 +13,7 @@ BENCHES = PROJECT / "benches"
 sys.path.insert(0, str(PROJECT / "characterizer"))
 
 import ngspice_runner  # noqa: E402
-from ngspice_runner import ParseError, SimulationError, parse_values  # noqa: E402,F401
+from ngspice_runner import VALUE_LINE, ParseError, SimulationError, parse_values  # noqa: E402,F401
 
 END_MARKER = "model_deck_done"
 
