@@ -32,7 +32,7 @@ XGP1  rg    saed  vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204
 XGP2  rse   sae   rg    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ pull-up stack
 XGDN  saed  saeb  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ slow on purpose: saed falls after the unkick
 XGDP  saed  saeb  vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ balanced against XGDN
-XGIN  rseb  rse   vss   vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ rseb edge aligned with rse, so XRD cancels XRS at every corner
+XGIN  rseb  rse   vss   vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ fast rseb edge, so XRD cancels XRS alike across corners
 XGIP  rseb  rse   vdd   vdd  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u    $ balanced
 XRR   vref  rs    vss   rppd w=0.5u l=11.5u b=0                                                        $ about 5.8 kohm: 0.34 uA a unit gives a 2.0 mV LSB
 XRS   rs    rse   ref   vss  sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u     $ wide: ref and XCS settle through XRR in the low phase at slow_cold
@@ -46,7 +46,7 @@ XSR   rx    cal   rs    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 * ==========================================================================
 * StrongARM, reset while sae is low
 * ==========================================================================
-XNE   saeb  sae   vss   vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ tail driver, 0.1 ns at slow_cold
+XNE   saeb  sae   vss   vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ tail driver, sized down with XP0
 XPE   saeb  sae   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u       $ balanced against XNE
 XP0   tail  saeb  vdd   vdd  sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u        $ switch, 1.5 times the pair's W/L
 XNT   tail  saeb  vss   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ tail to ground in reset: the pair leaves and regains one state

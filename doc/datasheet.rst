@@ -255,7 +255,7 @@ in Magic from the kit's device generators (layout/ml_source.tcl, layout/sense_la
 latch's input pair and both cross-coupled pairs are interdigitated in common-centroid rows with a
 dummy at each end of the input pair, and its trim sources sit in one row flanked by dummies. Both
 blocks pass the kit's DRC and LVS in the drawn-core configuration (signoff run of
-arisematch_core with --only drc,lvs on 145d106).
+arisematch_core with --only drc,lvs on 3c0622d).
 
 The areas below are the bounding boxes of the GDS written by ``make layout``.
 

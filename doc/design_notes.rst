@@ -394,4 +394,39 @@ record's deck drives an idle line, so in its search cycles the reference carries
 capacitor and the line does not, and every bisection saw one outcome. The record keeps those
 failures. Its deck needs the latch bench's line of 16 real cells (note 31). At typical and
 slow_cold the first attempt at low priority also ran past signoff's 30 minutes while CI held the
-machine.
+machine, and at the other corners the record's script stopped on a name that the move of the
+model's log checks into the characterizer's runner had dropped (simulate.VALUE_LINE); the model
+module now passes that name on.
+
+37. Calibration logic through the stock flow
+============================================
+
+With CTS_BUF_DISTANCE at 100 um the root clock buffer drove 16 leaf buffers against the Liberty
+fanout limit of 8, because the tree's branches on this 140 um core are only about 18 um long; 40 um
+gives a three-level tree with no fanout violation. The gate-level testbench needs the kit's
+sg13g2_udp.v beside sg13g2_stdcell.v. With eight threads global placement alone took about 240 s
+of CPU for a 335 s flow; one thread gives the same slacks in 72 s.
+
+38. Model parameters from block runs
+====================================
+
+An AC run gave 60 fF for the matched line, but a raced word behaves like about 54 fF (the AC figure
+falls with frequency), and the model read the matched line 20 mV low; the line's capacitance is
+now read from a bench-current ramp. The miss's time constant uses the stack's incremental
+resistance at its settled level, which the chord resistance overstated. A first planted fault (the
+replica divider at a tenth of its length) left sae never rising, so the bench stopped, which is no
+catch, and moderate sizing slips do not move a 6 sigma margin, so the fault is a search-line stack
+gate wired to the wrong line. The agreement figure then divided by zero on identical lines and
+compares against at least 1 mV. In ngspice's control language a vector defined after an op
+vanishes at the next analysis, and a second .noise needs an AC value on its input source. A model
+module named equations.py shadowed the characterizer's and is now margin_equations.py.
+
+39. Sizing report decks
+=======================
+
+The first decision-time deck drove each latch input from an ideal source, so neither input took
+the tail's kick and the two decision times differed by 2 ps. Each input now floats on copies of
+the reference's capacitors in a search, set through 1 Mohm; with only XCR copied, the latch of
+note 31 showed its search-state offset and the time constant came out negative. The operating-point
+deck warns of a singular matrix at an rppd's internal node before gmin stepping solves it, so the
+report's runner accepts that warning alone.

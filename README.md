@@ -86,7 +86,7 @@ The checks below are not in the generated table above. Each comes from the same 
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, at least 0 ns, 0 | 1.894 ns (slow), 0.097 ns (fast), 0 | kit's slow and fast Liberty, 5% derate | met |
 | flow_gate_bench (own): routed netlist on the kit's cell models | 0 failures | 0 | none | met; the flow took 72 s of CPU |
 | planted faults: inverted SAR decision, short reference resistor, swapped stack gate (model) | caught | caught (3 of 3) | logic bench, latch bench, model bench | met |
-| drawn blocks: DRC, LVS (signoff run of arisematch_core on 145d106 with --only drc,lvs) | 0 errors, match | 0 errors, match | ml_source, sense_latch | met |
+| drawn blocks: DRC, LVS (signoff run of arisematch_core with --only drc,lvs on 3c0622d) | 0 errors, match | 0 errors, match | ml_source, sense_latch | met |
 | drawn_trim_step (own, extracted latch, signoff sim of arisematch_core's latch bench) | 1 to 4 mV | no value: the bisection never sees a match | typical, slow_cold, fast_hot | open |
 | planted layout fault: swapped pair finger | caught by LVS | not reached in this CI run; LVS fails on a patched copy (`signoff run signoff/arisematch_core.toml --only lvs`) | drawn core | met on the patched copy |
 | LU.b and wide-metal spacing (own script, `make rules`) | 0 | 0 and 0 | drawn blocks | met |
