@@ -51,6 +51,10 @@ Xbt4  trim4  b4_s vpwr 0 sg13g2_buf_1
 * ==========================================================================
 * match line and latch
 * ==========================================================================
+* The line is that of the latch bench: a matched word's 16 cells, holding
+* X = 1 and Y = 0 through their access devices, and its wire. Their search
+* line follows clk, so in every search cycle their stack-top channels load
+* the line as the search-state capacitor loads ref.
 Vml   ml_s   0 DC 0.3
 Rml   ml_s   mld 2k
 Xrace race   rwb cal vpwr 0 sg13g2_nor2_1
@@ -60,7 +64,24 @@ XMN   mld    race  ml 0    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 XMP   mld    raceb ml vpwr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC   ml     pre   0  0    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCw   ml     0 cparasitic c=10f
-XCml  ml     0 cap_cmim w=3.1u l=3.1u
+Xsl   slx    clk   calb vpwr 0 sg13g2_and2_1
+XCsl  slx    0 cparasitic c=13f
+Xc0   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc1   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc2   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc3   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc4   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc5   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc6   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc7   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc8   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc9   ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc10  ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc11  ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc12  ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc13  ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc14  ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
+Xc15  ml slx 0 vpwr 0 0 vpwr vpwr vpwr 0 tcam_cell
 
 Xsa   ml vref sae clk clk tg tgb trim0 trim1 trim2 trim3 trim4 cal vbpt cmp flag vpwr 0 sense_latch
 Xcmp  cmpb   cmp vpwr 0 sg13g2_inv_1
