@@ -93,11 +93,13 @@ Cflag flag   0 20f
 * ==========================================================================
 * codes
 * ==========================================================================
-* Each code gets one settling cycle at its expected threshold, which also
-* gives the line's offset from the bench level at the sense instant (12 mV
-* at slow_cold), then `decisions` cycles of bisection over `window` around
-* it. The expected threshold is the last one less the last step (2 mV to
-* start). A code whose bisection sees only one outcome has no threshold.
+* Each code gets one settling cycle at its expected threshold, then
+* `decisions` cycles of bisection over `window` around it. The reference is
+* still about 0.6 mV short of a new code's level 1 ns after its edge (latch
+* bench at fs_cold), so no decision is taken in that cycle; it only gives
+* the line's offset from the bench level at the sense instant. The expected
+* threshold is the last one less the last step (2 mV to start). A code
+* whose bisection sees only one outcome has no threshold.
 .control
 set num_threads=1
 save v(sae) v(ml) v(vref) v(cmp)

@@ -104,26 +104,45 @@ def plot_trim_transfer(path):
     if not path.is_file():
         raise PlotError(f"{path}: no trim transfer record, so the threshold against trim code "
                         "cannot be drawn")
-    series = {}
+    series, steps, failed = {}, {}, {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(row for row in handle if not row.startswith("#"))
-        missing = {"corner", "code", "threshold_mv"} - set(reader.fieldnames or [])
+        wanted = {"corner", "code", "transistor_mv", "transistor_step_mv", "state"}
+        missing = wanted - set(reader.fieldnames or [])
         if missing:
             raise PlotError(f"{path}: missing columns {', '.join(sorted(missing))}")
         for record in reader:
-            series.setdefault(record["corner"], []).append((int(record["code"]), float(record["threshold_mv"])))
-    if not series:
-        raise PlotError(f"{path}: no rows")
+            corner, code = record["corner"], int(record["code"])
+            series.setdefault(corner, [])
+            steps.setdefault(corner, [])
+            if record["transistor_mv"]:
+                series[corner].append((code, float(record["transistor_mv"])))
+            if record["transistor_step_mv"]:
+                steps[corner].append((code, float(record["transistor_step_mv"])))
+            if record["state"] != "ok":
+                failed.setdefault(corner, []).append(code)
+    if not any(series.values()):
+        raise PlotError(f"{path}: no measured threshold at any code")
+
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=(4.5, 3.0))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 2.8))
     for corner, points in series.items():
+        codes = failed.get(corner, [])
+        label = corner + (f" (failed at code {', '.join(map(str, codes))})" if codes else "")
         points.sort()
-        axis.plot([code for code, _ in points], [mv for _, mv in points], ".-", label=corner, markersize=3)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("latch threshold (mV)")
-    axis.legend(fontsize=7)
-    axis.set_title(f"Threshold against trim code, from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}",
-                   fontsize=8)
+        left.plot([code for code, _ in points], [mv for _, mv in points], ".-", label=label,
+                  markersize=3, linewidth=0.8)
+        points = sorted(steps[corner])
+        right.plot([code for code, _ in points], [mv for _, mv in points], ".-", markersize=3, linewidth=0.8)
+    left.set_xlabel("trim code")
+    left.set_ylabel("latch threshold against vref (mV)")
+    left.legend(fontsize=6)
+    right.set_xlabel("trim code")
+    right.set_ylabel("step from the code below (mV)")
+    right.set_ylim(bottom=0)
+    name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    figure.suptitle(f"Threshold against trim code, schematic, from {name}", fontsize=8)
+    figure.tight_layout()
     return save(figure, "trim_transfer.png")
 
 
@@ -234,7 +253,8 @@ def main(argv=None):
     parser.add_argument("--waves-name", help="its name")
     parser.add_argument("--corners", default="typical,sf_hot", help="race bench corners to draw")
     parser.add_argument("--delay", type=pathlib.Path, help="CSV of the delay sweep")
-    parser.add_argument("--trim", type=pathlib.Path, help="trim transfer record (corner, code, threshold_mv)")
+    parser.add_argument("--trim", type=pathlib.Path,
+                        help="trim transfer record (corner, code, transistor_mv, transistor_step_mv, state)")
     parser.add_argument("--record-delay", type=pathlib.Path, metavar="SWEEP",
                         help="print the delay sweep's figures as CSV and exit")
     args = parser.parse_args(argv)
