@@ -207,11 +207,12 @@ model/records/trim_transfer.csv written by ``make trim-transfer`` on b1880d7. Th
 bisects the threshold in search cycles on the schematic latch, with no mismatch and with the line
 of a matched word's 16 cells, as the latch bench does. The threshold falls monotonically over all
 32 codes at every corner, by 2.02 to 2.11 mV a code on average. Single steps range from 0.80 to
-2.62 mV. They are largest where only bit 0 changes and smallest where the code crosses a multiple
+2.63 mV. They are largest where only bit 0 changes and smallest where the code crosses a multiple
 of 8, most of all into code 16. Up to the sense instant the reference moves evenly (1.98 to
 2.00 mV a code at fast_hot, codes 13 to 18, in a probed copy of the record's deck), so the
-unevenness enters with the decision's kick on the reference, which varies a little with the code.
-At fast_hot the step into code 16 is 0.80 mV, under half the mean step, and the record marks that
+unevenness enters with the decision's kick on the reference. That kick varies a little with the
+code, because the drains of the clear bits' sources load rs and so set how the restore switch's
+charge divides when it opens. At fast_hot the step into code 16 is 0.80 mV, under half the mean step, and the record marks that
 code as failed.
 
 .. figure:: trim_transfer.png
@@ -226,15 +227,15 @@ The figures of each corner are listed below. The span runs from code 0 to code 3
 Corner       Code 0 (mV)   Code 31 (mV)  Span (mV)   Single step (mV)
 ===========  ============  ============  ==========  ==================
 typical      33.6          -30.9         64.5        1.35 to 2.37
-slow_cold    34.5          -28.2         62.7        1.74 to 2.21
-fast_hot     33.0          -32.4         65.4        0.80 to 2.62
-sf_hot       34.8          -30.1         64.9        1.59 to 2.25
+slow_cold    34.5          -28.2         62.7        1.74 to 2.22
+fast_hot     33.0          -32.4         65.4        0.80 to 2.63
+sf_hot       34.8          -30.1         64.9        1.60 to 2.25
 fs_cold      32.0          -32.1         64.1        1.06 to 2.44
 ===========  ============  ============  ==========  ==================
 
 The latch bench's trim step of section 7 compares the chosen code with the next one (codes 17
 and 18, or 18 and 19 at slow_cold, in ``signoff sim signoff/arisematch.toml latch`` on b1880d7).
-It agrees with the record's step at the same codes within 0.06 mV at four corners. At fs_cold the
+It agrees with the record's step at the same codes within 0.07 mV at four corners. At fs_cold the
 bench reads 1.55 mV against 2.00 mV here, because it judges the next code 1 ns after that code's
 edge, when the reference is still 0.6 mV short of its new level (a probed copy of the latch bench
 at fs_cold).
