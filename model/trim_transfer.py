@@ -5,7 +5,6 @@
 
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -15,13 +14,12 @@ import margin_equations as eq
 import predict
 import simulate
 
-PROJECT   = Path(__file__).resolve().parent.parent
-PARTS     = PROJECT / "build" / "records"
-RECORD    = PROJECT / "model" / "records" / "trim_transfer.csv"
-LINE_CELL = PROJECT / "cells" / "tcam_cell.spice"
-CORNERS   = ["typical", "slow_cold", "fast_hot", "sf_hot", "fs_cold"]
-COLUMNS   = ["corner", "code", "model_mv", "transistor_mv", "difference_mv",
-             "model_step_mv", "transistor_step_mv", "state"]
+PROJECT = Path(__file__).resolve().parent.parent
+PARTS   = PROJECT / "build" / "records"
+RECORD  = PROJECT / "model" / "records" / "trim_transfer.csv"
+CORNERS = ["typical", "slow_cold", "fast_hot", "sf_hot", "fs_cold"]
+COLUMNS = ["corner", "code", "model_mv", "transistor_mv", "difference_mv",
+           "model_step_mv", "transistor_step_mv", "state"]
 
 # a step outside half to one and a half of the mean step is a failure of the trim
 STEP_BOUNDS = (0.5, 1.5)
@@ -81,23 +79,13 @@ def rows_for(corner_name, model, transistor):
     return rows
 
 
-def with_line_cells(deck, corner):
-    """The deck with the match line's cell schematic, unless the bench's netlist has it."""
-    if re.search(r"^\.subckt\s+tcam_cell\s", corner.netlist.read_text(), re.MULTILINE | re.IGNORECASE):
-        return deck
-    if not LINE_CELL.is_file():
-        raise simulate.SimulationError(f"{LINE_CELL} does not exist")
-    title, body = deck.split("\n", 1)
-    return f"{title}\n.include {LINE_CELL}\n{body}"
-
-
 def run_corner():
     corner = simulate.Corner.from_environment()
     latch = simulate.run_and_parse("model_latch.sp", corner, predict.LATCH_NAMES, stdcells=True)
     model = [latch[f"ref_mv_{code}"] for code in range(predict.TRIM_CODES)]
     folder = corner.folder / "model_trim"
-    deck = with_line_cells(simulate.compose("model_trim.sp", corner, stdcells=True), corner)
-    log = simulate.run_deck(deck, folder, timeout=3600)
+    log = simulate.run_deck(simulate.compose("model_trim.sp", corner, stdcells=True), folder,
+                            timeout=3600)
     rows = rows_for(corner.name, model, thresholds(log))
 
     PARTS.mkdir(parents=True, exist_ok=True)
