@@ -33,7 +33,7 @@ ROWS = [
     ("Residual offset after trim", "residual_offset",  "magnitude, 20 mismatch samples"),
     ("Offset before trim",     "offset_untrimmed",     "magnitude, 20 mismatch samples"),
     ("Decision margin",                      "margin",               "worst corner"),
-    ("Trim step, codes 15 to 16",            "latch_trim_step",      "each corner, no mismatch"),
+    ("Trim step, calibrated code to the next", "latch_trim_step",      "each corner, no mismatch"),
     ("Write hold, word line off after clk falls", "write_hold",      "each corner"),
     ("Area, sense latch with trim",          None,                   "drawn, bounding box"),
     ("Area, race source",                    None,                   "drawn, bounding box"),
