@@ -5,7 +5,7 @@
 # Writes build/layout/ml_source.gds.
 
 source [file join [file dirname [file normalize [info script]]] wiring.tcl]
-begin ml_source {ml src mlg skg go}
+begin ml_source {ml src mlg skg go} 1
 
 # ==========================================================================
 # rows, bottom to top
@@ -19,15 +19,15 @@ set rows [list \
   [list nmos [list \
     [list XN2 $nmos 2    0.5  1 sink {sink vss}] \
     [list XN3 $nmos 0.5  0.13 1 pre  {ml vss}] \
-    [list XN6 $nmos 0.5  0.13 1 go   {mlg vss}] \
-    [list XN7 $nmos 0.5  0.13 1 mlg  {vss skg}]] 1] \
+    [list XN7 $nmos 0.5  0.13 1 mlg  {skg vss}] \
+    [list XN6 $nmos 0.5  0.13 1 go   {vss mlg}]] 1] \
   [list pmos [list \
     [list XP0 $pmos 3    1    2 vbp  {src vdd src}] \
-    [list XP6 $pmos 0.3  0.13 1 go   {mlg vdd}] \
-    [list XP7 $pmos 0.15 0.3  1 mlg  {vdd skg}] \
-    [list XP2 $pmos 2    0.13 1 mlg  {ml src} 2.0] \
-    [list XP3 $pmos 2    0.13 1 go   {src sink}] \
-    [list XP4 $pmos 2    0.13 1 skg  {sink src}]]]]
+    [list XP7 $pmos 0.15 0.3  1 mlg  {skg vdd}] \
+    [list XP6 $pmos 0.3  0.13 1 go   {vdd mlg}] \
+    [list XP3 $pmos 2    0.13 1 go   {sink src} 2.0] \
+    [list XP2 $pmos 2    0.13 1 mlg  {src ml}] \
+    [list XP4 $pmos 2    0.13 1 skg  {src sink}]]]]
 
 # The steering switches sit in a well of their own, tied to src, 2 um from
 # the supply well.
@@ -42,8 +42,8 @@ proc block {rows left} {
     set spans [lay_rows $rows $left {}]
     set width [expr {[lindex [dict get $spans 1] 2] + 0.4}]
 
-    set split [dict get $dev XP7 x1]
-    set well  [dict get $dev XP2 x0]
+    set split [dict get $dev XP6 x1]
+    set well  [dict get $dev XP3 x0]
     if {[dict exists $::tracks c2 vdd/3]} {
         rect nwell $left [lindex [dict get $spans 1] 0] $split [expr {[track c2 vdd/3] + 0.55}]
         rect nwell $well [lindex [dict get $spans 1] 0] [expr {$width + 0.6}] [expr {[track c2 src/3] + 0.55}]

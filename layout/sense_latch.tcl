@@ -134,7 +134,7 @@ set rows [list \
 # ==========================================================================
 # layout, planned then drawn
 # ==========================================================================
-set left 4.5
+set left 11.5
 set ctop c[llength $rows]
 
 # One reference resistor: its lower end drops to the vref track, its upper
@@ -192,28 +192,27 @@ proc block {rows left} {
     resistor XRR 1.4 $base rs 0.9 $spans
     resistor XRM 2.7 [expr {$base + 1.0}] rm 0.4 $spans
 
-    # reference capacitor above the top channel: its top plate reaches ref
-    # through a TopMetal1 strap to a stack, its bottom plate drops to vss;
-    # the search-state capacitor sits beside it and reaches rx alike
-    set cap_x [expr {$left + 2.0}]
-    set cap_y [expr {[lindex [dict get $spans [expr {[llength $rows] - 1}]] 1] + 2.6}]
+    # reference and search-state capacitors in the left margin, just above
+    # their own tracks in c2, so that ref and rx carry no spine up to the
+    # top of the block; each top plate reaches its track through a TopMetal1
+    # strap, each bottom plate drops to the substrate tap track
     set blocked {}
-    foreach {name net x size} [list XCR ref $cap_x 3.9 XCS rx [expr {$cap_x + 6.2}] 2.9] {
+    foreach {name net x size} [list XCR ref 0.4 3.9 XCS rx 6.1 2.9] {
         set strap [expr {$x + 1.8}]
-        set drop [expr {$x + $size + 1.2 - 0.6}]
-        reach $ctop $net/3 $strap
-        reach $ctop vss/3 $drop
-        lappend blocked [list $strap $ctop] [list $drop $ctop]
-        if {![dict exists $::tracks $ctop $net/3]} { continue }
-        set y [expr {max($cap_y, [track $ctop ref/3] + 1.0, [track $ctop rx/3] + 1.0, [track $ctop vss/3] + 1.0)}]
+        set drop [expr {$x + $size + 0.6}]
+        reach c2 $net/2 $strap
+        reach c2 vss/3 $drop
+        lappend blocked [list $strap c2] [list $drop c2]
+        if {![dict exists $::tracks c2 $net/2]} { continue }
+        set y [expr {max([track c2 ref/2], [track c2 rx/2], [track c2 vss/3]) + 1.0}]
         box 0 0 0 0
         magic::gencell sg13g2::cap_cmim $name w $size l $size
         select cell $name
         move to [um $x] [um $y]
-        rect m6 [expr {$strap - 0.85}] [expr {[track $ctop $net/3] - 0.85}] [expr {$strap + 0.85}] [expr {$y + 1.2}]
-        stack $strap [track $ctop $net/3] 3 6
-        rect m5 [expr {$drop - 0.2}] [track $ctop vss/3] [expr {$drop + 0.2}] [expr {$y + 0.3}]
-        stack $drop [track $ctop vss/3] 3 5
+        rect m6 [expr {$strap - 0.85}] [expr {[track c2 $net/2] - 0.85}] [expr {$strap + 0.85}] [expr {$y + 1.2}]
+        stack $strap [track c2 $net/2] 3 6
+        rect m5 [expr {$drop - 0.2}] [track c2 vss/3] [expr {$drop + 0.2}] [expr {$y + 0.3}]
+        stack $drop [track c2 vss/3] 3 5
     }
     return [list $width $blocked]
 }

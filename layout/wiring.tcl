@@ -9,12 +9,15 @@
 # spine near its own terminals. Tracks whose spans do not overlap share a
 # height, except those of the nets listed in `quiet` (the latch's
 # differential nodes), which keep an empty height and column beside them.
+# With `near` set, the quiet tracks of an upper zone take its top heights,
+# next to the row whose stripes drop into them, so that those drops stay
+# short.
 # The block is laid out twice: a plan pass that only records positions,
 # and a drawing pass.
 
 # A block's cell, its output folder build/layout, and empty plans.
-proc begin {cell quiet_nets} {
-    global out dev reached tracks quiet
+proc begin {cell quiet_nets {near_row 0}} {
+    global out dev reached tracks quiet near
     set out [file join [file dirname [file dirname [file normalize [info script]]]] build layout]
     file mkdir $out
     load $cell -silent
@@ -23,6 +26,7 @@ proc begin {cell quiet_nets} {
     set reached {}
     set tracks {}
     set quiet $quiet_nets
+    set near $near_row
 }
 
 proc um {value} { return "[format %.3f $value]um" }
@@ -234,11 +238,12 @@ proc plan_spines {order blocked} {
 }
 
 # Track heights of one channel from its base: lower tracks (NET/2, NET/3)
-# first, then upper ones. Tracks of nets in `quiet` come first in each zone,
-# one a height with an empty height above; the rest are packed so that
-# spans on one height keep 0.7 um apart.
+# first, then upper ones. Tracks of nets in `quiet` come first in each zone
+# (last in an upper zone with `near` set), one a height with an empty
+# height beside; the rest are packed so that spans on one height keep
+# 0.7 um apart.
 proc plan_channel {channel base} {
-    global reached spine tracks quiet
+    global reached spine tracks quiet near
     set spans {lower {} upper {}}
     foreach key [dict keys $reached] {
         lassign $key place name
@@ -250,24 +255,45 @@ proc plan_channel {channel base} {
     }
     set y $base
     foreach zone {lower upper} {
-        set ends {}
+        set names {}
         foreach span [lsort -index 2 [dict get $spans $zone]] {
-            lassign $span x0 x1 name
-            if {[net_of $name] ni $quiet} { continue }
+            if {[net_of [lindex $span 2]] in $quiet} { lappend names [lindex $span 2] }
+        }
+        if {$zone eq "upper" && $near} {
+            set y [pack $channel [dict get $spans $zone] $y]
+            if {[llength $names] > 0} {
+                set y [expr {$y + 0.65}]
+                foreach name $names {
+                    dict set tracks $channel $name $y
+                    set y [expr {$y + 1.3}]
+                }
+                set y [expr {$y - 0.65}]
+            }
+            continue
+        }
+        foreach name $names {
             dict set tracks $channel $name $y
             set y [expr {$y + 1.3}]
         }
-        foreach span [lsort -real -index 0 [dict get $spans $zone]] {
-            lassign $span x0 x1 name
-            if {[net_of $name] in $quiet} { continue }
-            set level 0
-            while {$level < [llength $ends] && [lindex $ends $level] > $x0 - 0.7} { incr level }
-            if {$level == [llength $ends]} { lappend ends $x1 } else { lset ends $level $x1 }
-            dict set tracks $channel $name [expr {$y + 0.65 * $level}]
-        }
-        set y [expr {$y + 0.65 * [llength $ends]}]
+        set y [pack $channel [dict get $spans $zone] $y]
     }
     return $y
+}
+
+# Tracks of the nets not in `quiet`, packed from height y; returns the next
+# free height.
+proc pack {channel spans y} {
+    global tracks quiet
+    set ends {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span x0 x1 name
+        if {[net_of $name] in $quiet} { continue }
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] > $x0 - 0.7} { incr level }
+        if {$level == [llength $ends]} { lappend ends $x1 } else { lset ends $level $x1 }
+        dict set tracks $channel $name [expr {$y + 0.65 * $level}]
+    }
+    return [expr {$y + 0.65 * [llength $ends]}]
 }
 
 # Tracks from their first to their last reach or spine, and the spines.
