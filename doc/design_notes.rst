@@ -430,3 +430,60 @@ the reference's capacitors in a search, set through 1 Mohm; with only XCR copied
 note 31 showed its search-state offset and the time constant came out negative. The operating-point
 deck warns of a singular matrix at an rppd's internal node before gmin stepping solves it, so the
 report's runner accepts that warning alone.
+
+40. Trim transfer record on the latch bench's line
+==================================================
+
+The record's deck now carries the latch bench's line, the 16 cells of a matched word whose search
+line follows clk, so in search cycles their stack-top channels load the line as the search-state
+capacitor loads ref (note 36). `make trim-transfer` on b1880d7 then gave a threshold at all 160
+codes and corners, monotonic at every corner, 2.02 to 2.11 mV a code on average and 62.7 to 65.4
+mV from code 0 to code 31. Each corner took 16 to 21 minutes of the bench's 30. Single steps range
+from 0.80 to 2.63 mV, largest where only bit 0 changes and smallest into codes 8, 16 and 24. The
+drains of the clear bits' sources and their steering switches hang on rs, so the capacitance of rs
+changes with the code, and with it the share of the restore switch's channel charge that ref keeps
+when the switch opens. A probed copy of the deck at fast_hot showed the kick in the first 0.1 ns
+after SAE going from -7.56 mV at code 15 to -7.28 mV at code 16, and with a fixed 100 fF on rs
+(scratch copy only) the steps from code 14 to 17 became 1.91 to 1.96 mV against 2.49, 0.78 and
+2.38 mV. The step into code 16 at fast_hot, 0.80 mV, is under half the mean step and stays a
+failure in the record.
+
+The latch bench's step agrees with the record's at the same codes within 0.07 mV at typical,
+slow_cold, fast_hot and sf_hot (`signoff sim` of the latch bench on b1880d7). At fs_cold it read
+1.55 mV against 2.00 mV, because its first decision at the next code falls 1 ns after that code's
+edge, when rs has not settled. The same run shows the size of this: after the step from code 17
+to code 8, ref stood 14.43 mV above vref at the first sense instant and 15.89 and 15.98 mV in the
+two cycles after, so a trial 9 codes away is judged about 1.5 mV short of its level at fs_cold.
+The bench's settling figures compare ref with rs, which move together, and do not show it. In
+calibration this biases each trial of the successive search towards the code before it, which
+adds to the residual offset at fs_cold.
+
+41. Drawn latch against its extraction
+======================================
+
+The extracted latch depends on its wiring far more than the schematic suggests. In copies of the
+typical extraction with chosen wiring capacitors removed (`signoff sim` of arisematch_core's latch
+bench), each fF of ground capacitance on ref moved the calibrated offset by about 2 mV, and each fF
+of imbalance between outm and outr, or between xm and xr, by about 6 mV. Wiring on rs (67 fF)
+slows the restore, and its decay depends on the decisions. A coupling of 14 fF from calb to the
+sink bias nb kicks nb at the change from calibration to search, and rs then drifts by up to 40 mV
+for about 15 ns, because nb settles with a time constant of about 13 ns. Wiring on the core nodes
+also moves the threshold in search away from the one in calibration: a drawn core balanced within
+1.2 fF showed a search threshold 34 mV above the calibrated one, and 14 mV with the core's wiring
+removed. That drawing halved rs, rx and tail but was not kept.
+
+Moving the two reference capacitors beside their own tracks removed the long spines of ref and rx
+and cut the latch's box from 9054 to 8725 um2 (cab3fb5). Extracted, the latch bench on f670385 gave
+a step of 3.54 and 1.74 mV, a reference error of 0.59 and 0.23 mV and a residual of 12.3 and 6.6 mV
+at typical and fast_hot, and at slow_cold the trim search ran to code 0 and gave no value. The
+extraction read outm 25.1 and outr 26.1 fF, xm 18.6 and xr 17.4 fF, ml 6.6 and ref 18.9 fF, rs 67.3
+fF. What remains is a compact, mirrored core with rs kept short and nb kept clear of calb.
+
+Extracted race sources carry 4.75 fF of wiring on each go pin (race bench at slow_cold on cab3fb5,
+with the source's go inverter and sink switch now side by side). With the replica's race wire at 4
+fF the replica fired with a matched line at 343 and 395 mV at slow_cold and typical, so the
+replica's race copy now carries 12 fF. The race bench with the extracted source (a scratch copy of
+the configuration with the source's layout key) then gave a matched line of 400.5 and 423.3 mV, a
+one-bit miss of 67 and 54 mV and a source swing of 49 and 55 mV at slow_cold and typical. On the
+schematic the change raises the macro's search delay at slow process from 2.63 to 2.81 ns at -40 C
+and from 2.50 to 2.63 ns at 125 C (`signoff sim` of the macro at slow_cold on f670385).
