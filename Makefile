@@ -82,7 +82,8 @@ trim-transfer: build
 # block benches at the crossings of the ranges, outside CI
 crossings: build
 	for bench in write race latch; do $(SIGNOFF) sim benches/crossings.toml $$bench || exit 1; done
-	$(PYTHON) benches/crossings_table.py > doc/crossings.rst
+	$(PYTHON) benches/crossings_table.py > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 # layout pictures for the datasheet
 plots: $(LAYOUTS)
