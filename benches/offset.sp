@@ -232,10 +232,12 @@ XMH   lvl holdg ml 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * ==========================================================================
 * run
 * ==========================================================================
-* One transient. It stops at every rising edge plus present, where the code,
-* key, level and cal of the coming cycle are set from the decisions so far.
-* Cycle kinds: 0 warm-up, 1 trial, 2 idle, 3 match search, 4 miss search,
-* 5 measuring, 6 measuring after a code change (decision not used).
+* One transient. It stops at every rising edge plus present, where the
+* code, key, level and cal of the coming cycle are set from the decisions so
+* far. After the last trial and after every measuring cycle it stops t_ahead
+* before the edge instead, once cmp holds the decision.
+* Cycle kinds: 0 warm-up, 1 trial, 3 match search, 4 miss search,
+* 5 measuring.
 .control
 set num_threads=1
 save v(cmp) v(ml) v(vref) v(xsa.ref) v(sae) v(xsa.outm) v(xsa.outr) v(holdg) v(vbp)
@@ -247,10 +249,9 @@ let t_present     = present
 * plan
 let warmups       = 1
 let max_cycles    = 40
-let with_lsb      = 0
-let probe         = 40
-let max_measures  = 12
-let split_max     = 200
+let max_measures  = 10
+let split_max     = 400
+let t_ahead       = 1.5e-9
 
 * state
 let k             = 1
@@ -264,12 +265,13 @@ let chosen        = 16
 let queued        = 0
 let next1         = 0
 let next2         = 0
-let next3         = 0
 let job           = 0
 let level         = 0.3
-let offset_low    = -35
-let offset_high   = -35
+let offset_first  = -30
+let offsets       = vector(4)
+let has_offsets   = vector(4) * 0
 let has_offset    = 0
+let history2      = 1
 let kind_before   = -1
 let low           = 0
 let high          = 0
@@ -277,16 +279,25 @@ let has_low       = 0
 let has_high      = 0
 let has_last      = 0
 let x_last        = 0
-let step          = probe
+let step          = 3
 let target        = 0
 let resolution    = 0.1
+let measure_limit = 8
 let measures      = 0
 let across        = 0.08
 let last_decision = -1
 let residual      = 0
 let untrimmed     = 0
-let neighbour     = 0
-let lsb_mv        = 0
+let ref_x         = 0
+let ref_mid       = 0
+let code_last     = 16
+let lsb_mv        = 2
+let ref_low       = 0
+let ref_high      = 0
+let has_ref_low   = 0
+let has_ref_high  = 0
+let predicted     = 0
+let has_predicted = 0
 
 if t_present gt 0
   echo "present must not follow the rising edge"
@@ -320,27 +331,39 @@ while k le max_cycles
   let t_last     = t_edge - t_period
   let last_cycle = k - 1
   if k gt 1
-    let decision = v(cmp)[length(v(cmp)) - 1] gt supply / 2
+    let cmp_now  = v(cmp)[length(v(cmp)) - 1]
+    let decision = cmp_now gt supply / 2
+    if abs(cmp_now - supply / 2) lt 0.4 * supply
+      echo "cmp undecided when read in cycle $&last_cycle"
+      quit 1
+    end
   end
 
   * ------------------------------------------------------------------------
   * checks on the last cycle
   * ------------------------------------------------------------------------
   if last_kind ge 0
-    if last_kind ne 2
-      let t_sae = -1
-      meas tran t_sae when v(sae)=0.1 rise=1 td=$&t_last > /dev/null
-      if t_sae lt t_last
-        echo "no SAE in cycle $&last_cycle"
-        quit 1
-      end
-      if t_sae gt t_last + t_period / 2
-        echo "no SAE in cycle $&last_cycle"
-        quit 1
-      end
+    let t_sae = -1
+    meas tran t_sae when v(sae)=0.1 rise=1 td=$&t_last > /dev/null
+    if t_sae lt t_last
+      echo "no SAE in cycle $&last_cycle"
+      quit 1
+    end
+    if t_sae gt t_last + t_period / 2
+      echo "no SAE in cycle $&last_cycle"
+      quit 1
+    end
+
+    * The hold stage changes only while SAE is high, so cmp is final once
+    * SAE has fallen.
+    let t_sae_end = t_next
+    meas tran t_sae_end when v(sae)=0.6 fall=1 td=$&t_sae > /dev/null
+    if t_sae_end gt t_next - 300e-12
+      echo "SAE still high when cycle $&last_cycle is read"
+      quit 1
     end
   end
-  if last_kind ge 5
+  if last_kind eq 5
     meas tran t_release when v(holdg)=0.6 fall=1 td=$&t_last > /dev/null
     if t_sae lt t_release + 100e-12
       echo "SAE comes too soon after release in cycle $&last_cycle"
@@ -364,6 +387,9 @@ while k le max_cycles
   if last_kind eq 1
     meas tran ref_trial find v(xsa.ref) at=$&t_sae > /dev/null
     meas tran vbp_trial find v(vbp) at=$&t_sae > /dev/null
+    if code eq 16
+      let ref_mid = ref_trial
+    end
   end
   if last_kind eq 3
     meas tran ref_match find v(xsa.ref) at=$&t_sae > /dev/null
@@ -378,39 +404,63 @@ while k le max_cycles
   * threshold search
   * ------------------------------------------------------------------------
   * The level for the next cycle comes from the line's offset against the
-  * level in earlier cycles, kept apart by the decision before them: the
-  * reference at SAE depends on that decision. The line is read against
+  * level in earlier measuring cycles, kept apart by the two decisions
+  * before them, which move it by up to 0.5 mV. The line is read against
   * vref at the latch, never against ref, which carries the trim.
   let job_done = 0
-  if last_kind ge 5
+  if last_kind eq 5
     meas tran ml_v find v(ml) at=$&t_sae > /dev/null
     meas tran vref_v find v(vref) at=$&t_sae > /dev/null
+    meas tran ref_v find v(xsa.ref) at=$&t_sae > /dev/null
     let x_mv = 1000 * (ml_v - vref_v)
+    let ref_x = 1000 * (ref_v - vref_v)
     let offset_read = x_mv - 1000 * (level - 0.3)
-    if kind_before ge 5
-      if history
-        let offset_high = offset_read
-      else
-        let offset_low = offset_read
-      end
+    let pair = 2 * history + history2
+    if kind_before eq 5
+      let offsets[pair] = offset_read
+      let has_offsets[pair] = 1
     end
     if has_offset eq 0
-      let offset_low = offset_read
-      let offset_high = offset_read
+      let offset_first = offset_read
       let has_offset = 1
     end
-  end
-  if last_kind eq 5
     let measures = measures + 1
     let i = 0
     while i lt 7
-      let t_read = t_sae + delays[i]
-      meas tran outm_v find v(xsa.outm) at=$&t_read > /dev/null
-      meas tran outr_v find v(xsa.outr) at=$&t_read > /dev/null
+      let t_split = t_sae + delays[i]
+      meas tran outm_v find v(xsa.outm) at=$&t_split > /dev/null
+      meas tran outr_v find v(xsa.outr) at=$&t_split > /dev/null
       let split[i] = 1000 * (outr_v - outm_v)
       let i = i + 1
     end
-    echo "cycle $&last_cycle job $&job code $&code level $&level x_mv $&x_mv decision $&decision"
+    echo "cycle $&last_cycle job $&job code $&code history $&history level $&level x_mv $&x_mv ref_mv $&ref_x decision $&decision"
+
+    * Reference at the chosen code by history, and from the first cycle at
+    * mid-code the threshold that it predicts.
+    if job eq 1
+      if history
+        let ref_high = ref_x
+        let has_ref_high = 1
+      else
+        let ref_low = ref_x
+        let has_ref_low = 1
+      end
+    end
+    if job eq 3
+      if has_predicted eq 0
+        let ref_chosen = ref_low
+        if has_ref_low eq 0
+          let ref_chosen = ref_high
+        end
+        if history
+          if has_ref_high
+            let ref_chosen = ref_high
+          end
+        end
+        let predicted = residual + ref_x - ref_chosen
+        let has_predicted = 1
+      end
+    end
 
     * bracket from the decisions, with the output split at each end
     let newend = 0
@@ -449,12 +499,12 @@ while k le max_cycles
       end
       let has_low = 1
     end
+
+    * A decision of 0 above one of 1 is no error: the reference at SAE
+    * depends on the decision before, by up to its restore error. The job
+    * then ends with the middle of that band, and its width is printed.
     let bracketed = has_low and has_high
     if bracketed
-      if high lt low - resolution
-        echo "decisions contradict in job $&job: low at $&low mV, high at $&high mV"
-        quit 1
-      end
       if high - low le 2 * resolution
         let job_done = 1
       end
@@ -492,6 +542,12 @@ while k le max_cycles
       end
       let i = i - 1
     end
+    if bracketed eq 0
+      if has_predicted
+        let estimate = predicted
+        let has_estimate = 1
+      end
+    end
     let i = 0
     while i lt 7
       let split_last[i] = split[i]
@@ -500,7 +556,7 @@ while k le max_cycles
     let x_last = x_mv
     let has_last = 1
 
-    * Next level: just across the estimate, at least an eighth inside the
+    * Next level: just across the estimate, at least a quarter inside the
     * bracket, or a quarter beyond it while there is no bracket, because the
     * split of a far point is compressed. The step across triples while
     * the decisions stay on one side.
@@ -518,7 +574,7 @@ while k le max_cycles
         end
         let target = estimate + side * across
         if bracketed
-          let inset = (high - low) / 8
+          let inset = (high - low) / 4
           if target lt low + inset
             let target = low + inset
           end
@@ -544,6 +600,12 @@ while k le max_cycles
           let step = 2 * step
         end
       end
+
+      if measures ge measure_limit
+        if bracketed
+          let job_done = 1
+        end
+      end
       if measures ge max_measures
         if bracketed eq 0
           echo "job $&job did not bracket its threshold in $&measures cycles"
@@ -555,88 +617,73 @@ while k le max_cycles
   end
 
   * ------------------------------------------------------------------------
-  * jobs: 1 residual, 2 next code, 3 mid-code, 4 done
+  * jobs: 1 residual, 3 mid-code, 4 done
   * ------------------------------------------------------------------------
   if job_done
     let value = (low + high) / 2
-    let half  = (high - low) / 2
-    let next_job = 3
+    let half  = abs(high - low) / 2
+    let band  = 0
+    if low gt high
+      let band = low - high
+    end
+    let next_job = 4
     if job eq 1
       let residual = value
       echo "residual_halfwidth_mv = $&half"
-      if with_lsb
-        let next_job = 2
-      end
-    end
-    if job eq 2
-      let neighbour = value
-      let lsb_mv = abs(neighbour - residual)
-      echo "next_code_halfwidth_mv = $&half"
-    end
-    if job eq 3
-      let untrimmed = value
-      echo "untrimmed_halfwidth_mv = $&half"
-      let next_job = 4
-    end
-    if next_job eq 3
+      echo "residual_band_mv = $&band"
+      let next_job = 3
       if chosen eq 16
         let untrimmed = residual
         let next_job = 4
       end
     end
-    let job = next_job
-    if job eq 2
-      let code = chosen + 1
-      if chosen eq 31
-        let code = 30
-      end
-      let target = residual - 2 * (code - chosen)
-      let resolution = 0.1
-    end
     if job eq 3
-      let code = 16
-      let slope = 2.5
-      if with_lsb
-        if lsb_mv gt 0.5
-          if lsb_mv lt 6
-            let slope = lsb_mv
-          end
-        end
-      end
-      let target = residual + slope * (chosen - 16)
-      let resolution = 0.25
+      let untrimmed = value
+      echo "untrimmed_halfwidth_mv = $&half"
+      echo "untrimmed_band_mv = $&band"
     end
+    let job = next_job
+    if job eq 3
+      let code          = 16
+      let target        = residual + lsb_mv * (chosen - 16)
+      let resolution    = 0.25
+      let measure_limit = 5
+    end
+    let has_offset    = 0
+    let has_offsets   = vector(4) * 0
     let has_low       = 0
     let has_high      = 0
     let has_last      = 0
     let measures      = 0
-    let step          = 4
+    let step          = 2
     let across        = 0.8 * resolution
     let last_decision = -1
-    let queued        = 1
-    let next1         = 6
   end
 
   * ------------------------------------------------------------------------
   * successive approximation as tcam_cal: cmp high clears the trial bit
   * ------------------------------------------------------------------------
   if last_kind eq 1
+    let code_last = code
     if decision
       let code = code - trial
     end
     let trial = floor(trial / 2)
     let code = code + trial
     if trial eq 0
+      if code_last ne 16
+        let lsb_mv = 1000 * (ref_mid - ref_trial) / (code_last - 16)
+      end
       let chosen = code
       alter vcal dc = 0
       alter vdone dc = $&supply
-      let job        = 1
-      let target     = 0
-      let resolution = 0.1
-      let queued     = 3
-      let next1      = 2
-      let next2      = 4
-      let next3      = 3
+      let job           = 1
+      let target        = 0
+      let resolution    = 0.1
+      let measure_limit = 8
+      let queued        = 2
+      let next1         = 4
+      let next2         = 3
     end
   end
 
@@ -656,7 +703,6 @@ while k le max_cycles
     if queued gt 0
       let kind = next1
       let next1 = next2
-      let next2 = next3
       let queued = queued - 1
     end
   end
@@ -686,9 +732,14 @@ while k le max_cycles
     alter vkey dc = $&supply
   end
   if kind ge 5
-    let offset_now = offset_low
-    if decision
-      let offset_now = offset_high
+    let offset_now = offset_first
+    let pair = 2 * decision + history
+    let twin = 2 * decision + 1 - history
+    if has_offsets[twin]
+      let offset_now = offsets[twin]
+    end
+    if has_offsets[pair]
+      let offset_now = offsets[pair]
     end
     let level = 0.3 + (target - offset_now) / 1000
     alter vlvl dc = $&level
@@ -699,11 +750,27 @@ while k le max_cycles
     alter vhist dc = $&supply
   end
 
+  * The last trial and every measuring cycle are read, and the next cycle
+  * set, t_ahead before their end: clk is low, SAE has fallen and the hold
+  * stage has the decision. The bench switch, the race gates and the key
+  * then wait for the edge. cal_done is accepted in this low phase, so no
+  * idle cycle follows calibration, and the mid-code of the last job gets a
+  * whole low phase to settle.
+  let history2    = history
   let history     = decision
   let kind_before = last_kind
   let last_kind   = kind
   let k           = k + 1
+  let ahead       = kind eq 5
+  if kind eq 1
+    if trial eq 1
+      let ahead = 1
+    end
+  end
   let t_next      = t_first + (k - 1) * t_period + t_present
+  if ahead
+    let t_next    = t_first + (k - 1) * t_period - t_ahead
+  end
   stop when time = $&t_next
   resume
 end
@@ -723,9 +790,6 @@ echo "residual_signed_mv = $&residual"
 echo "untrimmed_signed_mv = $&untrimmed"
 echo "residual_mv = $&residual_mv"
 echo "untrimmed_mv = $&untrimmed_mv"
-if with_lsb
-  echo "lsb_mv = $&lsb_mv"
-end
 echo "cycles = $&cycles"
 let r1 = 1000 * (ref_trial - 0.3)
 let r2 = 1000 * (ref_miss - 0.3)
