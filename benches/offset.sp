@@ -354,13 +354,21 @@ while k le max_cycles
       quit 1
     end
 
-    * The hold stage changes only while SAE is high, so cmp is final once
-    * SAE has fallen.
+    * The hold stage follows the latch only while an output is high, so cmp
+    * is final once SAE has fallen, or once the outputs have split fully
+    * while SAE is still high.
     let t_sae_end = t_next
     meas tran t_sae_end when v(sae)=0.6 fall=1 td=$&t_sae > /dev/null
     if t_sae_end gt t_next - 300e-12
-      echo "SAE still high when cycle $&last_cycle is read"
-      quit 1
+      let t_check = t_next - 300e-12
+      let outm_c  = 0
+      let outr_c  = 0
+      meas tran outm_c find v(xsa.outm) at=$&t_check > /dev/null
+      meas tran outr_c find v(xsa.outr) at=$&t_check > /dev/null
+      if abs(outr_c - outm_c) lt 0.8 * supply
+        echo "latch undecided when cycle $&last_cycle is read"
+        quit 1
+      end
     end
   end
   if last_kind eq 5
