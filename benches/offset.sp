@@ -413,8 +413,8 @@ while k le max_cycles
   * ------------------------------------------------------------------------
   * The level for the next cycle comes from the line's offset against the
   * level in earlier measuring cycles, kept apart by the two decisions
-  * before them, which move it by up to 0.5 mV. The line is read against
-  * vref at the latch, never against ref, which carries the trim.
+  * before them, which move it. The line is read against vref at the
+  * latch, never against ref, which carries the trim.
   let job_done = 0
   if last_kind eq 5
     meas tran ml_v find v(ml) at=$&t_sae > /dev/null
