@@ -357,10 +357,10 @@ while k le max_cycles
     * The hold stage follows the latch only while an output is high, so cmp
     * is final once SAE has fallen, or once the outputs have split fully
     * while SAE is still high.
-    let t_sae_end = t_next
-    meas tran t_sae_end when v(sae)=0.6 fall=1 td=$&t_sae > /dev/null
-    if t_sae_end gt t_next - 300e-12
-      let t_check = t_next - 300e-12
+    let t_check = t_next - 300e-12
+    let sae_c   = supply
+    meas tran sae_c find v(sae) at=$&t_check > /dev/null
+    if sae_c gt supply / 2
       let outm_c  = 0
       let outr_c  = 0
       meas tran outm_c find v(xsa.outm) at=$&t_check > /dev/null
