@@ -487,3 +487,35 @@ the configuration with the source's layout key) then gave a matched line of 400.
 one-bit miss of 67 and 54 mV and a source swing of 49 and 55 mV at slow_cold and typical. On the
 schematic the change raises the macro's search delay at slow process from 2.63 to 2.81 ns at -40 C
 and from 2.50 to 2.63 ns at 125 C (`signoff sim` of the macro at slow_cold on f670385).
+
+42. Offset bench in fewer cycles
+================================
+
+The offset bench took 98 to 172 s of CPU a sample at typical (`signoff sim` of the offset bench on
+569fb09, 20 samples, 21 to 31 cycles), against the 40 s that a 30-minute sign-off run on 8 cores
+needs. A cycle costs 4 to 5 s: about 1000 PSP devices take 93% of the time, at about 220 time
+points a cycle. The bench now reads the last trial and every measuring cycle 1.5 ns before the
+next edge, once SAE has fallen or the latch outputs have split fully, so no idle cycle follows
+calibration, a new mid-code settles over that low phase and no cycle is discarded, and the run ends
+1.5 ns after its last decision. The threshold search starts with a 3 mV step instead of 40 mV,
+places the level with the line's offset kept apart by the last two decisions, and starts the
+mid-code job from the trim step read between the first and last trials. Decisions that contradict
+no longer stop the run: the job ends with the middle of their band and prints its width
+(residual_band_mv, untrimmed_band_mv).
+
+The bench then took 60 to 106 s a sample at typical, 72 to 105 s at fast_hot and 70 to 106 s at
+slow_cold (`signoff sim` on 43d1ebd, 20 samples each, 13 to 21 cycles). The calibration before
+the first measuring cycle alone costs about 38 s at typical, and its trial decisions do not
+tolerate a looser solver. In runs of the first nine cycles of typical sample 1 the chosen code was
+21 with the deck's options and with reltol 3e-5, 22 with a 25 or 100 ps maximum step, 23 with
+reltol 1e-3 or trtol 100, and 24 with reltol 3e-4. An itl4 of 40 changed nothing, because the
+rejected time points are truncation-error rejections. The options are therefore unchanged, and
+every chosen code at typical and fast_hot equals that of the old bench.
+
+The residual agreed with the old bench within 0.3 mV in 16 of 19 samples at typical and 17 of 20 at
+fast_hot, and differed by at most 0.56 mV. The worst residuals were 2.68 mV at typical, 3.43 mV at
+fast_hot and 2.38 mV at slow_cold, and typical sample 20, which the old bench left without a value,
+gave 0.09 mV. The differences come from the threshold's dependence on earlier decisions, by up to
+about 0.5 mV at fast_hot: the old bench took one end of fast_hot samples 1 and 5 from the cycle
+after the match search or after seven decisions of 1, and both benches print a point inside that
+spread. A figure that brackets the threshold after each outcome would need more measuring cycles.
