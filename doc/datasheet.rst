@@ -322,7 +322,8 @@ Item                                      State
 Residual offset at fast_hot and fs_cold   up to 3.75 mV against 3 mV (section 7)
 Extracted latch and race source in the    not fit for the macro yet (section 9), so every delay and
 macro                                     offset figure is a schematic figure
-Trim transfer record                      fails at every code on the present latch (section 8.2)
+Trim transfer record                      step into code 16 at fast_hot 0.80 mV, under half the mean step
+                                          (section 8.2)
 ========================================  =================================================================
 
 The size predictions of the latch and race source from the characterizer's record are set beside
