@@ -145,7 +145,10 @@ the test or run that covers it.
      - Fixed by moving the trim. Binary PMOS sources on their own line steer a current into
        or past the reference resistor, so no cascode bias is left. Every trim source and sink
        keeps 116 to 182 mV above saturation, and a new code settles within 0.28 mV one step
-       and 1.15 mV for a step to code 8, 1 ns after its edge (latch bench, five corners).
+       and 1.15 mV for a step to code 8, 1 ns after its edge (latch bench, five corners). The
+       bench compares ref with rs, which move together: against vref, the step from code 17 to
+       code 8 at fs_cold is 1.55 mV short at its first sense instant (design notes 40), which
+       still biases the successive search there and stands with residual_offset as open.
      - own row latch_trim_headroom; latch_trim_step
    * - R13
      - Offset before trim was 7.8 mV sigma at typical (plan 6 mV) and the residual one-sided.
