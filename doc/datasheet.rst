@@ -286,15 +286,15 @@ in Magic from the kit's device generators (layout/ml_source.tcl, layout/sense_la
 latch's input pair and both cross-coupled pairs are interdigitated in common-centroid rows with a
 dummy at each end of the input pair, and its trim sources sit in one row flanked by dummies. Both
 blocks pass the kit's DRC and LVS in the drawn-core configuration (signoff run of
-arisematch_core with --only drc,lvs on 3c0622d).
+arisematch_core with --only drc,lvs on f670385).
 
 The areas below are the bounding boxes of the GDS written by ``make layout``.
 
 ==============  ==========  ===========  ==========
 Block           Width (um)  Height (um)  Area (um2)
 ==============  ==========  ===========  ==========
-sense_latch     103.65      87.35        9054
-ml_source       15.29       34.18        523
+sense_latch     110.65      78.85        8725
+ml_source       15.29       34.83        533
 ==============  ==========  ===========  ==========
 
 .. figure:: sense_latch_layout.png
