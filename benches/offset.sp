@@ -251,7 +251,7 @@ let warmups       = 1
 let max_cycles    = 40
 let max_measures  = 10
 let split_max     = 400
-let t_ahead       = 1.5e-9
+let t_ahead       = 0.6e-9
 
 * state
 let k             = 1
