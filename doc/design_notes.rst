@@ -519,3 +519,9 @@ gave 0.09 mV. The differences come from the threshold's dependence on earlier de
 about 0.5 mV at fast_hot: the old bench took one end of fast_hot samples 1 and 5 from the cycle
 after the match search or after seven decisions of 1, and both benches print a point inside that
 spread. A figure that brackets the threshold after each outcome would need more measuring cycles.
+
+In the CI run on 64efc84, with the replica's later sense instant of note 41, 7 of the 20 slow_cold
+samples stopped because the latch was still deciding 1.5 ns ahead of the edge (SAE still high and
+the outputs not fully split). The bench now reads 0.6 ns ahead. `signoff sim` of the offset bench
+at slow_cold with that change (the tree of d9d4d4f) gave a value in all 20 samples, worst 1.78 mV, at
+about 95 s of CPU a sample.
