@@ -110,7 +110,7 @@ launching (rising) edge and are held while clk is high, and the search delay cou
 edge. The control and write inputs (se, we, wa, wd, wc) change after the falling edge before the
 launching edge, because the search gate latches se and we while clk is low. They must hold for
 0.8 ns after that falling edge, because the word line of the previous write is off (10% of vdd)
-only 0.71 ns after clk falls at slow_cold (write bench, CI run on 145d106). The macro bench drives
+only 0.71 ns after clk falls at slow_cold (write bench, CI run on 9a17403). The macro bench drives
 every input with 50 ps edges and exactly this hold, and writes each word after a write of its
 inverse.
 
@@ -161,24 +161,24 @@ Edge   tcam_cal action at the edge                           Latches in the high
 8      bit 0 kept or cleared, cal_done rises, cal falls      first accepted search possible
 =====  ====================================================  ==============================
 
-Calibration therefore ends at the eighth edge, within the specification's 10 cycles, at typical,
-slow_cold, sf_hot, fs_cold and slow process at 125 C in the CI run on 145d106 (its fast_hot macro
-run stopped early, see section 7). At typical without mismatch the words ended within 2 codes of
-mid-code 16 in that run, the project's own limit.
+Calibration therefore ends at the eighth edge, within the specification's 10 cycles, at the five
+corners and at slow process and 125 C in the CI run on 9a17403. At typical without mismatch the
+words ended within 1 code of mid-code 16 in that run, against the project's own limit of 2.
 
 7. Electrical characteristics
 =============================
 
 .. include:: results.rst
 
-The residual offset row is missed at fast_hot and fs_cold by up to 0.75 mV. In a search a matched
-line carries the channels of its 16 stack-top devices, which calibration never sees, and the
-reference gains a fixed 13 fF capacitor in a search to match them. That capacitor matches at
-typical, slow_cold and sf_hot, but not at the fast corners. One sample each at typical and fs_cold
-gives no value, because its bisection meets decisions that contradict within the reference's
-restore error. The decision margin and the model agreement are figures of the Python model
+The residual offset row is missed at fast_hot and fs_cold by up to 0.48 mV, in 2 of 20 samples at
+each. In a search a matched line carries the channels of its 16 stack-top devices, which
+calibration never sees, and the reference gains a fixed 13 fF capacitor in a search to match them.
+That capacitor matches at typical, slow_cold and sf_hot, but not at the fast corners. At fs_cold a
+trial code is also judged before rs has settled, about 1.5 mV short for a step of 9 codes, which
+biases the successive search. Where two decisions of the offset bench contradict within the
+reference's restore error, the threshold is the middle of their band. The decision margin and the model agreement are figures of the Python model
 (model/), whose parameters come from block runs at each corner, and the model's line difference
-agrees with one transistor word within 1.7%. No figure above is extracted: the drawn latch and race
+agrees with one transistor word within 2.3%. No figure above is extracted: the drawn latch and race
 source are not yet fit for the macro benches (section 9).
 
 8. Curves
@@ -190,14 +190,15 @@ source are not yet fit for the macro benches (section 9).
 The match line of a full match and of a one-bit miss is shown below from the race bench, at
 typical and at sf_hot, the corner with the lowest matched line. The grey lines mark the sense
 instant (sae at half swing). The race is stopped by sae, and a matched line rises a little more
-before it holds its level until the precharge. At the sense instant the matched line is at 428 mV
-at sf_hot, the lowest of the five corners, and the one-bit miss at 100 mV, the highest.
+before it holds its level until the precharge. At the sense instant the matched line is at 448 mV
+at sf_hot, the lowest of the five corners, and the one-bit miss at 95 mV, the highest (race rows
+of the CI run on 9a17403).
 
 .. figure:: match_line.png
 
    Match line of word 0 against time from the launching edge, schematic, race bench run by
    ``make curves`` (``signoff sim signoff/arisematch.toml race --corner typical,sf_hot``) on
-   145d106, whose printed figures equal those of the CI run on 145d106.
+   9a17403.
 
 8.2 Threshold against trim code
 -------------------------------
@@ -248,22 +249,19 @@ below.
 
 .. figure:: residual_offset.png
 
-   Offset magnitude of the latch on one word, offset bench, schematic, CI run on 145d106. One
-   sample each at typical and fs_cold gave no value because its bisection met contradicting
-   decisions.
+   Offset magnitude of the latch on one word, offset bench, schematic, CI run on 9a17403.
 
 8.4 Search delay against temperature
 ------------------------------------
 
 The search delay at slow process and 1.08 V against temperature is shown below, from four macro
 bench runs made by ``make delay-temperature`` (configuration benches/delay_temperature.toml, slow
-process with worst-case passives at -40, 27, 85 and 125 C) on the cells of 8f898d4, which are those
-of 145d106. The delay falls as the temperature rises, so the cold end sets the margin to the 3 ns limit.
+process with worst-case passives at -40, 27, 85 and 125 C) on 9a17403. The delay falls as the temperature rises, so the cold end sets the margin to the 3 ns limit.
 
 .. figure:: delay_temperature.png
 
    Search delay, launching edge to valid flag, slow process, 1.08 V, schematic, ``make
-   delay-temperature`` on 8f898d4.
+   delay-temperature`` on 9a17403.
 
 The figures of the same runs are listed below. Every run calibrated in 8 cycles and gave no wrong
 flag. The energy is the supply energy of the macro bench's energy cycle at 1.08 V, not the
@@ -272,10 +270,10 @@ specification's typical condition of section 7.
 ===========  ==================  ====================
 Temp. (C)    Search delay (ns)   Energy/search (pJ)
 ===========  ==================  ====================
--40          2.63                5.63
-27           2.60                5.61
-85           2.55                5.61
-125          2.50                5.44
+-40          2.81                5.65
+27           2.76                5.62
+85           2.70                5.44
+125          2.63                5.45
 ===========  ==================  ====================
 
 9. Drawn blocks
@@ -319,7 +317,7 @@ The items below are not met yet.
 ========================================  =================================================================
 Item                                      State
 ========================================  =================================================================
-Residual offset at fast_hot and fs_cold   up to 3.75 mV against 3 mV (section 7)
+Residual offset at fast_hot and fs_cold   up to 3.48 mV against 3 mV (section 7)
 Extracted latch and race source in the    not fit for the macro yet (section 9), so every delay and
 macro                                     offset figure is a schematic figure
 Trim transfer record                      step into code 16 at fast_hot 0.80 mV, under half the mean step
