@@ -168,6 +168,9 @@ the test or run that covers it.
      - Partly. The latch splits its outputs 0.68 to 0.83 ns after SAE at slow_cold with 10 and
        3 mV inputs (latch bench), clk to SAE is 1.57 and 1.53 ns at ss -40 and 125 C (race
        bench, schematic). Extraction adds about 0.5 ns at slow_cold, so the row stays open.
+       With the replica's race copy loaded for the drawn sources' go pins (design notes 41),
+       the schematic search delay is 2.81 ns at -40 C and 2.63 ns at 125 C (CI run on
+       9a17403), above the 2.4 ns aimed at.
      - search_delay_cold, search_delay_hot
    * - S3
      - In a search the matched word's 16 stack-top devices add about 15 fF to the line, which
