@@ -25,7 +25,7 @@ XPQ  stq  rsb  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=
 * race-line load of three more sources
 XDG0 vdd  rgo  vdd vdd sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ three local inverters' PMOS gates
 XDG1 vss  rgo  vss vss sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   $ and NMOS gates
-XCG0 rgo  vss  cparasitic c=12f                                                                     $ a quarter of the race wire, and 8 fF for the go pins' wiring of the drawn sources (4.75 fF a pin extracted, race bench at slow_cold on cab3fb5)
+XCG0 rgo  vss  cparasitic c=12f                                                                     $ a quarter of the race wire, and 8 fF so that the replica follows words whose drawn sources carry 4.75 fF on each go pin (race bench at slow_cold on cab3fb5)
 XCG1 rgob vss  cparasitic c=4f                                                                      $ a quarter of the raceb wire
 
 * strobe load

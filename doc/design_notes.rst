@@ -525,3 +525,11 @@ samples stopped because the latch was still deciding 1.5 ns ahead of the edge (S
 the outputs not fully split). The bench now reads 0.6 ns ahead. `signoff sim` of the offset bench
 at slow_cold with that change (the tree of d9d4d4f) gave a value in all 20 samples, worst 1.78 mV, at
 about 95 s of CPU a sample.
+
+43. Crossings table against its own output
+==========================================
+
+The first table written by `make crossings` on 5b29768 named its run "with uncommitted changes":
+the shell had already created doc/crossings.rst for the redirection when the table script asked git
+whether the tree was clean, so the table counted itself. The Makefile now writes the table under
+build/ and moves it into doc/ afterwards, and the table was written again from the same runs.
