@@ -575,3 +575,74 @@ couplings of a fraction of a femtofarad at its inputs, and no drawing of the pre
 holds it. The next step is a reference that is not sampled at the sense edge (for example XRS
 opened at the rising clock edge, with a faster restore) and shielded input tracks. None of these
 changes is in the product. The drawings are kept in commit e199502 of this repository.
+
+45. Search-state load as a copy of the matched stacks (attempt 4)
+=================================================================
+
+The fourth attempt on the residual replaced the search-state load on ref (XSS, XCS and XSR of note
+31) by a lumped copy of the stacks that a matched line gains in a search: XSC1, 22 fingers of 0.5u
+by 0.13u with its gate on calb, over XSC2 of the same size with its gate at vss. The cap_cmim did
+not follow those channels. In AC runs of the old network against 16 matched cells, its added
+capacitance was 0.98 times the cells' at fast_hot and 1.13 times at slow_cold, which is the pattern
+of note 34. Finger for finger, the copy adds 0.84 to 0.85 times the cells' capacitance at all five
+corners.
+
+A plain copy of 16 fingers with XPIC at 0.3u left the residual far high: +16.9 to +20.3 mV at
+fast_hot and fs_cold (means +18.7 and +18.5 mV, 6 samples each) and +13.4 and +14.2 mV in two
+samples at typical (`signoff sim` of the offset bench on 5fe4e55 with that copy, stopped after
+those samples). The cause is the copy's gate. A probed copy of the bench deck at fast_hot without
+mismatch showed calb 72 mV high 0.1 ns after SAE, while ref had risen 109 mV, so the channel
+followed ref only in part. A search line, driven hard, moved 2 mV at the same instant. With XPIC
+at 4u calb moved 15 mV, and the residual of that deck fell from 18.1 to 4.9 mV. With 20 fingers
+at typical, all three at code 15, it was 2.49 mV with XPIC at 4u, 1.22 mV at 12u and 0.62 mV with
+an ideal source on the gate. XPIC was therefore widened to 8u, which adds about 1 um2 of gate to
+the cal pin of every latch.
+
+The rest of the shift has two causes. In AC runs at typical, 16 single-finger stacks of 0.5u add
+19.26 fF, as the cells do, and one single-finger stack of 8u adds 19.05 fF, but a 16-finger stack
+of the same channel adds only 16.32 fF (13.62 against 16.56 fF with no junctions). The kit's PSP
+model gives a multi-finger device less gate capacitance, 9% at 2 fingers and 15% at 16, by the same
+share at every corner. Second, the latch needs more than the cells add, because the copy's drain
+loads ref in calibration as well. The single 8u finger, whose drain is 2.72 um2, left +4.5, +5.8
+and +5.4 mV at typical, fast_hot and fs_cold in the deck without mismatch, and the old network,
+sized to centre typical (note 31), added 20.05 fF there. The copy was therefore scaled in fingers
+of 0.5u, which keeps its tracking. 20 fingers with XPIC at 4u gave means of +2.48, +3.16 and +2.67
+mV at typical, fast_hot and fs_cold, and 23 fingers with XPIC at 8u gave -0.64, -0.81 and -0.75 mV
+at typical, fast_hot and slow_cold (`signoff sim` of the offset bench, 6 samples a corner, on the
+tree of 5fe4e55 with each change).
+
+With 22 fingers the offset bench gave the residuals below (`signoff sim` of the offset bench, 20
+samples a corner, on 3dae2e9 at typical, slow_cold, fast_hot and fs_cold and on 70d8864, which
+changes one comment, at sf_hot). Against the CI run on 9a17403, the worst residual fell from 3.36
+to 2.70 mV at fast_hot and rose from 1.78 to 2.02 mV at slow_cold.
+
+======================  =========  =========  =========  =========  =========
+Residual, 20 samples    typical    slow_cold  fast_hot   sf_hot     fs_cold
+======================  =========  =========  =========  =========  =========
+Worst magnitude (mV)    2.46       2.02       2.70       1.90       3.53
+Mean magnitude (mV)     0.86       0.68       1.24       0.82       1.38
+Mean, signed (mV)       +0.18      +0.53      -0.15      -0.02      +0.24
+Samples over 3 mV       0          0          0          0          1 (sample 13)
+======================  =========  =========  =========  =========  =========
+
+The latch bench at the five corners (`signoff sim` on 3dae2e9) gave a trim step of 1.58 to 2.42
+mV, a reference error of 0.033 to 0.148 mV and a trim headroom of 115.8 to 182.3 mV. In fs_cold
+sample 13 the search threshold is +0.06 mV at code 16, but calibration chose code 14, and the
+signed residuals there spread from -2.92 to +3.53 mV, wider than a shift of the copy can fit within
+3 mV. When calb rises at the end of calibration, the copy's gate swing and the charge of its middle
+node move ref, which then settles through XRR. In the bench deck without mismatch ref rose 120 mV
+at slow_cold and 156 mV at fast_hot, and stood 2.3 and 7.6 mV above its settled level at the first
+sense instant. Only the first search after calibration sees this, and the offset bench reads the
+fourth cycle after.
+
+The macro with the copy (`signoff sim` of the macro on 3dae2e9, schematic, six runs) gave 0 wrong
+flags and 8 calibration cycles at every corner, a search delay of 2.80 ns at slow_cold, 2.64 ns at
+slow process and 125 C and 1.82 ns at typical, and 6.95 pJ a search at typical (6.71 pJ before).
+With no mismatch, though, every word chose code 12 at typical instead of 17, so the own row
+trim_centre read 4 codes against at most 2. The copy's drain and overlap load ref in calibration
+more than the old switch did, so the calibrated code moved by about 8 mV, which the trim range
+then lacks on one side. The change is therefore not in the product: it would miss trim_centre and
+still misses residual_offset at fs_cold. A smaller XCR would restore the centre but also move the
+residual, so both must be set again together, and the offset bench's stand-in load for the other
+latches' cal pins, the sizing report and the drawn latch must follow the new devices. The copy is
+kept in commit 70d8864 of this repository. A drawing of it passes DRC and LVS (scratch run).
