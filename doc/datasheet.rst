@@ -303,11 +303,11 @@ ml_source       15.29       34.83        533
 
    Drawn race source, written by ``make plots``.
 
-Extracted, the latch's wiring adds 20 to 25 fF to its output and tail nodes and more to its inputs
-than the schematic carries, and its own bench no longer brackets a threshold at the chosen code at
-typical, slow_cold and fast_hot. The extracted race source delayed the replica and the words by
-about 0.5 ns at slow_cold before the present sizes. The macro and offset benches therefore still
-simulate the schematics.
+Extracted, the latch's wiring slows the edges of its reference and calibration switches against
+sae, and its inputs couple to switching nets by 0.2 to 2 fF. Its own bench then calibrates 12.3
+and 6.6 mV off at typical and fast_hot, and at slow_cold the trim search runs to code 0 (latch
+bench of arisematch_core on 5fe4e55). The extracted race source meets its race rows at slow_cold
+and typical. The macro and offset benches therefore still simulate the schematics.
 
 10. Open items
 ==============

@@ -645,4 +645,5 @@ then lacks on one side. The change is therefore not in the product: it would mis
 still misses residual_offset at fs_cold. A smaller XCR would restore the centre but also move the
 residual, so both must be set again together, and the offset bench's stand-in load for the other
 latches' cal pins, the sizing report and the drawn latch must follow the new devices. The copy is
-kept in commit 70d8864 of this repository. A drawing of it passes DRC and LVS (scratch run).
+kept in commit 70d8864 of this repository, and a drawing of it, which passes DRC and LVS (scratch
+run of arisematch_core's drc and lvs checks), in commit 3b16c80.

@@ -159,7 +159,10 @@ the test or run that covers it.
        where the 31-step trim covers only 3.3 sigma. With the full search the worst residual of
        20 samples is 1.83, 1.61, 1.56 and 2.49 mV at typical, sf_hot, slow_cold and fast_hot
        (means +0.28 to +0.48 mV). A longer pair or cross-coupled PMOS and a narrower tail gave
-       7.5 to 12 mV at fast_hot and slowed typical by up to 0.25 ns.
+       7.5 to 12 mV at fast_hot and slowed typical by up to 0.25 ns. A copy of the matched stacks
+       in place of the search-state capacitor centred the residual at every corner (means -0.15
+       to +0.53 mV) but moved the calibrated code at typical by 4 codes, so it is not in the
+       product (design notes 45).
      - offset_untrimmed (reported), residual_offset
    * - R14
      - Search delay had little room for extraction: 2.76 ns at ss, 1.08 V, 125 C on the
