@@ -110,7 +110,7 @@ launching (rising) edge and are held while clk is high, and the search delay cou
 edge. The control and write inputs (se, we, wa, wd, wc) change after the falling edge before the
 launching edge, because the search gate latches se and we while clk is low. They must hold for
 0.8 ns after that falling edge, because the word line of the previous write is off (10% of vdd)
-only 0.71 ns after clk falls at slow_cold (write bench, CI run on 9a17403). The macro bench drives
+only 0.71 ns after clk falls at slow_cold (write bench, CI run on 416f4e5). The macro bench drives
 every input with 50 ps edges and exactly this hold, and writes each word after a write of its
 inverse.
 
@@ -162,7 +162,7 @@ Edge   tcam_cal action at the edge                           Latches in the high
 =====  ====================================================  ==============================
 
 Calibration therefore ends at the eighth edge, within the specification's 10 cycles, at the five
-corners and at slow process and 125 C in the CI run on 9a17403. At typical without mismatch the
+corners and at slow process and 125 C in the CI run on 416f4e5. At typical without mismatch the
 words ended within 1 code of mid-code 16 in that run, against the project's own limit of 2.
 
 7. Electrical characteristics
@@ -192,13 +192,13 @@ typical and at sf_hot, the corner with the lowest matched line. The grey lines m
 instant (sae at half swing). The race is stopped by sae, and a matched line rises a little more
 before it holds its level until the precharge. At the sense instant the matched line is at 448 mV
 at sf_hot, the lowest of the five corners, and the one-bit miss at 95 mV, the highest (race rows
-of the CI run on 9a17403).
+of the CI run on 416f4e5).
 
 .. figure:: match_line.png
 
    Match line of word 0 against time from the launching edge, schematic, race bench run by
    ``make curves`` (``signoff sim signoff/arisematch.toml race --corner typical,sf_hot``) on
-   9a17403.
+   7b0a255.
 
 8.2 Threshold against trim code
 -------------------------------
@@ -249,7 +249,7 @@ below.
 
 .. figure:: residual_offset.png
 
-   Offset magnitude of the latch on one word, offset bench, schematic, CI run on 9a17403.
+   Offset magnitude of the latch on one word, offset bench, schematic, CI run on 416f4e5.
 
 8.4 Search delay against temperature
 ------------------------------------
