@@ -539,17 +539,18 @@ build/ and moves it into doc/ afterwards, and the table was written again from t
 
 Extracted, the latch of 5fe4e55 picks code 2 at typical and reads a residual of 12.3 mV
 (`signoff sim` of arisematch_core's latch bench). Runs of that deck on copies of its extracted
-netlist, with chosen wiring capacitors removed or devices resized, and on four further drawings
+netlist, with chosen wiring capacitors removed or devices resized, and on nine further drawings
 (scratch runs outside the project) found three causes.
 
 The wiring slows control edges that the schematic times to tens of picoseconds. rse carries 51 fF
 of wiring, calr 29 fF and saed 23 fF. At the rising edge of sae, rse was still at 0.86 V when sae
-had reached 1.11 V (0.02 V on the schematic). After sae fell, rse reached 1 V about 1.3 ns later
-than on the schematic, so ref had about 1 ns to settle on rs and stood 0.4 to 2.3 mV off it at the
-next sense. calr fell 0.15 to 0.25 ns late, so XTS and XRC still held both inputs during the kick.
+had reached 1.11 V (0.02 V on the schematic). After sae fell, rse reached 1 V about 1.7 ns later
+than on the schematic, so ref had well under 1 ns to settle on rs and stood 0.4 to 2.3 mV off it at
+the next sense. calr fell 0.1 to 0.2 ns late, so XTS and XRC still held both inputs during the kick.
 A drawing with the control devices beside the reference network and larger drivers (XGN1 3u,
-XGIN 1u, XGIP 2u, XGP1 and XGP2 1.5u, XCP1 to XCP3 1.5u, XCN1 1u, XNE 1.5u, XPE 3u) brought both
-edges within about 50 ps of the schematic's.
+XGIN 1u, XGIP 2u, XGP1 and XGP2 1.5u, XCP1 to XCP3 1.5u, XCN1 1u, XNE 1.5u, XPE 3u) brought the
+falling edges of rse and calr within about 50 ps of the schematic's, and rse then reached 1 V
+about 0.6 ns later than on the schematic.
 
 The sink bias nb is a diode at 0.68 uA with no capacitor of its own. In one drawing stbb ran
 4.8 fF from it and moved it by up to 50 mV within a cycle. A PMOS capacitor of 8u by 4u from nb
@@ -557,18 +558,19 @@ to vdd held it within 2 mV.
 
 With the edges mended, the latch still calibrated to code 0, because its inputs couple to
 switching nets: ref 2.0 fF to saeb, 0.6 fF to outr and 0.5 fF to calr, ml 0.7 fF to saeb, 1.0 fF
-to xm and 0.7 fF to outm, and rx 1.1 fF to xm. At sae, ref rose by 45 mV against 105 mV on ml
+to xm and 0.7 fF to outm, and rx 1.1 fF to xm. At sae, ref rose by 42 mV against 105 mV on ml
 (about 150 mV on both on the schematic). With those 6 fF removed from the netlist, the code became
 15 and the residual 0.3 mV, while shrinking XCR from 23 to 4 fF left the code at 0. A drawing with
 the input pair in the top row beside the trim sources, so that ml and ref reach only quiet tracks,
-cut every such coupling below 0.35 fF except 1.0 fF from ref to xr and balanced the kicks in
-calibration (135 and 134 mV). Its chosen code still moved from 24 to 1 when one driver moved
-along its row, because the falling edge of rse moved by about 30 ps against sae, at an instant
-when XRS's own channel charge is kicking rs by 20 to 60 mV.
+cut every such coupling below 0.35 fF except 1.0 fF from ref to xr and 1.1 fF from rx to saeb, and
+balanced the kicks in calibration (135 and 134 mV). Moving XNE along its row cleared the coupling
+to rx, but the chosen code moved from 24 to 1: the falling edge of rse moved by about 20 ps against
+sae (its coupling to sae fell from 10.2 to 1.2 fF), at an instant when XRS's own channel charge is
+kicking rs by 20 to 70 mV.
 
 The larger drivers do not suit the schematic, which has no wiring to slow them: `signoff sim` of
-the macro with them (schematic) gave 39 wrong flags at slow_cold, and at typical the Icarus shim
-reported a time reversal.
+the macro with them and the nb capacitor (schematic) gave 39 wrong flags at slow_cold, and at
+typical the Icarus shim reported a time reversal.
 
 The latch's threshold therefore rests on the instant at which XRS opens against a moving rs and on
 couplings of a fraction of a femtofarad at its inputs, and no drawing of the present circuit
