@@ -649,3 +649,11 @@ residual, so both must be set again together, and the offset bench's stand-in lo
 latches' cal pins, the sizing report and the drawn latch must follow the new devices. The copy is
 kept in commit 70d8864 of this repository, and a drawing of it, which passes DRC and LVS (scratch
 run of arisematch_core's drc and lvs checks), in commit 3b16c80.
+
+XCR sets both figures. With the copy and XCR at 3.6u instead of 3.9u, the macro at typical chose
+code 16 in every word (trim_centre 0) and at 3.3u code 20, but the offset bench at typical moved the
+residual from a mean of +0.18 mV to -3.83 mV (worst 6.06 mV) and -8.57 mV (worst 11.24 mV)
+(`signoff sim` of the macro and of the offset bench at typical, 20 samples, on 70d8864 with each
+XCR, the macro's figures read from its waveforms by benches/macro_post.py). Since one finger of the
+copy moves the residual by about 1 mV, XCR and the number of fingers must be set together, at every
+corner.
