@@ -86,7 +86,8 @@ wd[15:0], wc[15:0]           in         Write data and care (0 stores a don't-ca
 se, key[15:0], kc[15:0]      in         Search enable, key and key care (0 masks the bit)
 vref                         analog in  Sense reference, 0.30 V
 ibias                        analog in  10 uA drawn from the macro's bias diode
-match[15:0]                  out        Cleared at every rising edge, set by an accepted search's match
+match[15:0]                  out        Cleared at every rising edge, set by an accepted search's match.
+                                        Each flag drives at most 20 fF (section 5)
 cal_done                     out        High from the end of calibration until the next reset
 trim[79:0]                   out        Trim codes, word i uses trim[5i+4:5i]
 ===========================  =========  ===========================================================
@@ -117,14 +118,14 @@ inverse.
 The timing parameters are listed below. The measured word-line fall, search delay and calibration
 length are in section 7.
 
-==================================================  ========  ========  ======
-Parameter                                           Min       Max       Unit
-==================================================  ========  ========  ======
-Clock period                                        5                   ns
-Hold of se, we, wa, wd, wc after clk falls          0.8                 ns
-Search delay, launching edge to valid match flag              3         ns
-Calibration, reset release to cal_done                        10        cycles
-==================================================  ========  ========  ======
+==========================================================  ========  ========  ======
+Parameter                                                   Min       Max       Unit
+==========================================================  ========  ========  ======
+Clock period                                                5                   ns
+Hold of se, we, wa, wd, wc after clk falls                  0.8                 ns
+Search delay, launching edge to flag, at most 20 fF a flag            3         ns
+Calibration, reset release to cal_done                                10        cycles
+==========================================================  ========  ========  ======
 
 A search is refused while cal_done is low or we is high. A refused search toggles no search line
 and starts no race, and every flag stays low in that cycle. A write and a search never share a
@@ -132,20 +133,33 @@ cycle, and writes may run during calibration. match[i] is cleared at every risin
 within the high phase by a match decision, so it should be sampled late in the cycle (the macro
 bench reads it 4.8 ns after the launching edge).
 
+Each flag is set through a two-PMOS stack that conducts only while the search strobe is high, and
+is then held by a weak keeper, so its rise time depends on its load. The search delay above holds
+only up to the flag load given with it, which is the load of the macro bench. A larger load delays
+the flag, and at slow process a flag that has not reached half vdd when the strobe ends loses the
+match, so a longer route needs a buffer beside the macro (design notes 47).
+
 6. Calibration sequence
 =======================
 
-rst_n clears tcam_cal at once. Its release passes through a two-flop synchronizer, after which a
-one-hot pointer walks from a start slot through the five trim bits, most significant first. Every
-trim starts at mid-code 16. While cal is high, each word's race source stays steered into its
-sink and the precharge stays off. The latch holds its match line at vref through a restore
-resistor and its local reference at vref plus the trial code's step through an equal resistor,
-right up to sae, and both float while it decides, so the trial code is judged against the latch's
-own offset. Every latch decides on its trial code, and tcam_cal samples the decisions at the next
-rising edge. A decision that the line is above the reference clears the trial bit, and the next
-bit is set as the new trial. In a search the reference also carries a capacitor equal to the
-channels that a matched word's stack-top devices add to its line, so line and reference take the
-same kick when the latch fires in both modes.
+rst_n clears tcam_cal at once. It must be released at least 400 ns after vdd, vref and ibias have
+reached their values. The race and trim bias lines come up with vdd, are pulled down to their level
+by ibias alone and then settle through the shared bias diode with a time constant of 50 to 70 ns.
+Until then the replica fires sae late or not at all and the trim currents differ from those of a
+search, while tcam_cal still raises cal_done after 8 cycles, with wrong codes. In a start-up run at
+slow_cold the cycle mean of both lines came within 1 mV of its settled level 385 ns after the end
+of the supply ramp, and 1 mV holds the trim currents within about 1% (design notes 48).
+
+rst_n's release passes through a two-flop synchronizer, after which a one-hot pointer walks from a
+start slot through the five trim bits, most significant first. Every trim starts at mid-code 16.
+While cal is high, each word's race source stays steered into its sink and the precharge stays off.
+The latch holds its match line at vref through a restore resistor and its local reference at vref
+plus the trial code's step through an equal resistor, right up to sae, and both float while it
+decides, so the trial code is judged against the latch's own offset. Every latch decides on its
+trial code, and tcam_cal samples the decisions at the next rising edge. A decision that the line is
+above the reference clears the trial bit, and the next bit is set as the new trial. In a search the
+reference also carries a capacitor equal to the channels that a matched word's stack-top devices
+add to its line, so line and reference take the same kick when the latch fires in both modes.
 
 The cycles are listed below, counted from the first rising edge after rst_n is released.
 
@@ -176,10 +190,10 @@ calibration never sees, and the reference gains a fixed 13 fF capacitor in a sea
 That capacitor matches at typical, slow_cold and sf_hot, but not at the fast corners. At fs_cold a
 trial code is also judged before rs has settled, about 1.5 mV short for a step of 9 codes, which
 biases the successive search. Where two decisions of the offset bench contradict within the
-reference's restore error, the threshold is the middle of their band. The decision margin and the model agreement are figures of the Python model
-(model/), whose parameters come from block runs at each corner, and the model's line difference
-agrees with one transistor word within 2.3%. No figure above is extracted: the drawn latch and race
-source are not yet fit for the macro benches (section 9).
+reference's restore error, the threshold is the middle of their band. The decision margin and the
+model agreement are figures of the Python model (model/), whose parameters come from block runs at
+each corner, and the model's line difference agrees with one transistor word within 2.3%. No figure
+above is extracted, because the drawn latch fails the macro (section 9).
 
 8. Curves
 =========
@@ -307,7 +321,15 @@ Extracted, the latch's wiring slows the edges of its reference and calibration s
 sae, and its inputs couple to switching nets by 0.2 to 2 fF. Its own bench then calibrates 12.3
 and 6.6 mV off at typical and fast_hot, and at slow_cold the trim search runs to code 0 (latch
 bench of arisematch_core on 5fe4e55). The extracted race source meets its race rows at slow_cold
-and typical. The macro and offset benches therefore still simulate the schematics.
+and typical.
+
+The drawn latch also fails the main job. Its wiring slows its tail switch and its regeneration, so
+in the whole macro (a run outside CI with the drawn latch and race source extracted) it resolved
+only after clk had fallen at typical and at slow process. The flag's set stack conducts only while
+the search strobe is high, so the latch set no match flag there. With the drawn latch the
+wrong-flag, search delay and residual offset rows therefore fail, and the search energy at typical
+exceeds 7 pJ, because the latch's extracted wiring is switched in every cycle. The macro and offset
+benches keep the schematic latch until a drawing holds (design notes 46).
 
 10. Open items
 ==============
@@ -317,9 +339,14 @@ The items below are not met yet.
 ========================================  =================================================================
 Item                                      State
 ========================================  =================================================================
-Residual offset at fast_hot and fs_cold   up to 3.48 mV against 3 mV (section 7)
-Extracted latch and race source in the    not fit for the macro yet (section 9), so every delay and
-macro                                     offset figure is a schematic figure
+Residual offset                           up to 3.48 mV against 3 mV at fast_hot and fs_cold on the
+                                          schematic (section 7), and fails at every corner with the
+                                          drawn latch
+Extracted latch and race source in the    the drawn latch sets no match flag at typical and slow
+macro                                     process, so the wrong-flag, search delay and residual
+                                          offset rows fail with it and the energy at typical exceeds
+                                          7 pJ (section 9). Every delay, offset and energy figure is
+                                          a schematic figure
 Trim transfer record                      step into code 16 at fast_hot 0.80 mV, under half the mean step
                                           (section 8.2)
 ========================================  =================================================================

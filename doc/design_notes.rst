@@ -576,7 +576,7 @@ The latch's threshold therefore rests on the instant at which XRS opens against 
 couplings of a fraction of a femtofarad at its inputs, and no drawing of the present circuit
 holds it. The next step is a reference that is not sampled at the sense edge (for example XRS
 opened at the rising clock edge, with a faster restore) and shielded input tracks. None of these
-changes is in the product. The drawings are kept in commit e199502 of this repository.
+changes is in the product, and the drawings are not in this repository.
 
 45. Search-state load as a copy of the matched stacks (attempt 4)
 =================================================================
@@ -614,9 +614,9 @@ at typical, fast_hot and slow_cold (`signoff sim` of the offset bench, 6 samples
 tree of 5fe4e55 with each change).
 
 With 22 fingers the offset bench gave the residuals below (`signoff sim` of the offset bench, 20
-samples a corner, on 3dae2e9 at typical, slow_cold, fast_hot and fs_cold and on 70d8864, which
-changes one comment, at sf_hot). Against the CI run on 9a17403, the worst residual fell from 3.36
-to 2.70 mV at fast_hot and rose from 1.78 to 2.02 mV at slow_cold.
+samples a corner, on the tree of 5fe4e55 with the 22-finger copy in place). Against the CI run on
+9a17403, the worst residual fell from 3.36 to 2.70 mV at fast_hot and rose from 1.78 to 2.02 mV at
+slow_cold.
 
 ======================  =========  =========  =========  =========  =========
 Residual, 20 samples    typical    slow_cold  fast_hot   sf_hot     fs_cold
@@ -627,33 +627,111 @@ Mean, signed (mV)       +0.18      +0.53      -0.15      -0.02      +0.24
 Samples over 3 mV       0          0          0          0          1 (sample 13)
 ======================  =========  =========  =========  =========  =========
 
-The latch bench at the five corners (`signoff sim` on 3dae2e9) gave a trim step of 1.58 to 2.42
-mV, a reference error of 0.033 to 0.148 mV and a trim headroom of 115.8 to 182.3 mV. In fs_cold
-sample 13 the search threshold is +0.06 mV at code 16, but calibration chose code 14, and the
-signed residuals there spread from -2.92 to +3.53 mV, wider than a shift of the copy can fit within
-3 mV. When calb rises at the end of calibration, the copy's gate swing and the charge of its middle
-node move ref, which then settles through XRR. In the bench deck without mismatch ref rose 120 mV
-at slow_cold and 156 mV at fast_hot, and stood 2.3 and 7.6 mV above its settled level at the first
-sense instant. Only the first search after calibration sees this, and the offset bench reads the
-fourth cycle after.
+The latch bench at the five corners (`signoff sim` on the same tree) gave a trim step of 1.58 to
+2.42 mV, a reference error of 0.033 to 0.148 mV and a trim headroom of 115.8 to 182.3 mV. In
+fs_cold sample 13 the search threshold is +0.06 mV at code 16, but calibration chose code 14, and
+the signed residuals there spread from -2.92 to +3.53 mV, wider than a shift of the copy can fit
+within 3 mV. When calb rises at the end of calibration, the copy's gate swing and the charge of its
+middle node move ref, which then settles through XRR. In the bench deck without mismatch ref rose
+120 mV at slow_cold and 156 mV at fast_hot, and stood 2.3 and 7.6 mV above its settled level at the
+first sense instant. Only the first search after calibration sees this, and the offset bench reads
+the fourth cycle after.
 
-The macro with the copy (`signoff sim` of the macro on 3dae2e9, schematic, six runs) gave 0 wrong
-flags and 8 calibration cycles at every corner, a search delay of 2.80 ns at slow_cold, 2.64 ns at
-slow process and 125 C and 1.82 ns at typical, and 6.95 pJ a search at typical (6.71 pJ before).
-With no mismatch, though, every word chose code 12 at typical instead of 17, so the own row
-trim_centre read 4 codes against at most 2. The copy's drain and overlap load ref in calibration
-more than the old switch did, so the calibrated code moved by about 8 mV, which the trim range
-then lacks on one side. The change is therefore not in the product: it would miss trim_centre and
-still misses residual_offset at fs_cold. A smaller XCR would restore the centre but also move the
-residual, so both must be set again together, and the offset bench's stand-in load for the other
-latches' cal pins, the sizing report and the drawn latch must follow the new devices. The copy is
-kept in commit 70d8864 of this repository, and a drawing of it, which passes DRC and LVS (scratch
-run of arisematch_core's drc and lvs checks), in commit 3b16c80.
+The macro with the copy (`signoff sim` of the macro on the same tree, schematic, six runs) gave 0
+wrong flags and 8 calibration cycles at every corner, a search delay of 2.80 ns at slow_cold, 2.64
+ns at slow process and 125 C and 1.82 ns at typical, and 6.95 pJ a search at typical (6.71 pJ
+before). With no mismatch, though, every word chose code 12 at typical instead of 17, so the own
+row trim_centre read 4 codes against at most 2. The copy's drain and overlap load ref in
+calibration more than the old switch did, so the calibrated code moved by about 8 mV, which the
+trim range then lacks on one side. The change is therefore not in the product: it would miss
+trim_centre and still misses residual_offset at fs_cold. A smaller XCR would restore the centre but
+also move the residual, so both must be set again together, and the offset bench's stand-in load
+for the other latches' cal pins, the sizing report and the drawn latch must follow the new devices.
+A drawing of the copy passed DRC and LVS (scratch run of arisematch_core's drc and lvs checks).
+Neither the copy nor its drawing is in this repository.
 
 XCR sets both figures. With the copy and XCR at 3.6u instead of 3.9u, the macro at typical chose
-code 16 in every word (trim_centre 0) and at 3.3u code 20, but the offset bench at typical moved the
-residual from a mean of +0.18 mV to -3.83 mV (worst 6.06 mV) and -8.57 mV (worst 11.24 mV)
-(`signoff sim` of the macro and of the offset bench at typical, 20 samples, on 70d8864 with each
-XCR, the macro's figures read from its waveforms by benches/macro_post.py). Since one finger of the
-copy moves the residual by about 1 mV, XCR and the number of fingers must be set together, at every
-corner.
+code 16 in every word (trim_centre 0) and at 3.3u code 20, but the offset bench at typical moved
+the residual from a mean of +0.18 mV to -3.83 mV (worst 6.06 mV) and -8.57 mV (worst 11.24 mV)
+(`signoff sim` of the macro and of the offset bench at typical, 20 samples, on the same tree with
+each XCR, the macro's figures read from its waveforms by benches/macro_post.py). Since one finger
+of the copy moves the residual by about 1 mV, XCR and the number of fingers must be set together,
+at every corner.
+
+46. Drawn latch in the whole macro
+==================================
+
+The drawn latch was run once in the whole macro, outside CI, with sense_latch and ml_source
+extracted from the GDS of `make layout` as the drawn-core configuration extracts them and every
+other block schematic, through the macro bench's writes, calibration and 32 searches. At typical
+and at slow process every expected match was missed. The line levels at the sense instant and the
+compare outputs were right, but the latch resolved only after clk had fallen, and the flag's set
+stack conducts only while the search strobe is high, so no flag rose. At slow_cold the latch did
+not decide at all, and every calibrated code ended at one end of the range. fast_hot and fs_cold
+gave no wrong flag. The search energy at typical exceeded 7 pJ, because the extracted wiring of
+every latch's internal nets is charged in every cycle, and the residual offset after trim missed
+3 mV at every corner.
+
+The cause is the latch's wiring, which slows its tail switch and its regeneration. In a one-word
+run at typical saeb fell much more slowly than on the schematic, and the decision came after the
+strobe had ended. The same macro with the schematic latch in place of the drawn one gave no wrong
+flag at typical or slow_cold, so the drawn latch alone explains the misses.
+
+There is no fix in the product yet. The macro and offset benches keep the schematic latch, and
+the datasheet, the README and the extracted_core row of signoff/pending say that the wrong-flag,
+search delay and residual offset rows fail with the drawn latch and that the search energy at
+typical exceeds 7 pJ. A redrawing has to shorten the tail and regeneration wiring as well as
+mend the edges and couplings of note 44.
+
+47. Load on the match flags
+===========================
+
+The macro bench loads each match flag with 20 fF, and the datasheet named no load for the flags.
+Each flag is set through XFS1 and XFS2 only while stb is high and is then held by the weak keeper
+XFHN and XFHP, so a larger load slows its rise, and a flag that has not crossed the keeper's trip
+point when stb falls is pulled back low. One-word runs of the schematic latch at slow_cold, outside
+CI, showed the flag later with a larger load and lost with a much larger one, where the match is
+missed.
+
+The circuit is unchanged. The datasheet gives 20 fF as the largest load on each flag, with the
+search delay that holds for it, so a longer route needs a buffer beside the macro.
+
+48. Wait from power-up to the release of rst_n
+==============================================
+
+No document said how long after power-up rst_n may be released. The lines vbp and vbpt share the
+10 uA diode of bias_mirror, and their decoupling capacitors go to vdd, so at power-up they come up
+with vdd. ibias alone then pulls them down to their level, after which they settle with a time
+constant of 50 to 70 ns. Until then the replica's detector and the trim sources have too little
+bias. tcam_cal counts cycles and cannot see this, so cal_done rises after 8 cycles whatever the
+codes.
+
+One start-up run at slow_cold showed it: a copy of the macro bench on 18200e7 with vdd, vref and
+ibias ramped from zero in 10 ns, no initial condition and no mismatch, the first rising clock edge
+5 ns after the ramp, no write or search, and rst_n released 7.5 ns after the end of the ramp and
+again every 50 ns, so that each release starts a new calibration (`signoff sim` at slow_cold of a
+scratch configuration outside the project, 2645 s of CPU). The code that every word chose in each
+calibration is listed below.
+
+==================================  ====================
+Release after the end of the ramp   Code of every word
+==================================  ====================
+7.5 and 57.5 ns                     0
+107.5 ns                            1
+157.5 ns                            19
+207.5 to 557.5 ns                   18
+==================================  ====================
+
+sae first fired 143 ns after the ramp, so the first two calibrations saw no decision at all. The
+cycle mean of vbpt came within 1 mV of its settled level (436.7 mV) 380 ns after the ramp and that
+of vbp 385 ns after it, and both were within 5 mV from 300 ns. Each line also moves by up to about
+4 mV within a cycle once settled, as the latches fire. Without mismatch every word calibrates near
+mid-code, where the trim currents carry little weight, so the codes were right from the release at
+207.5 ns. A word with a large offset calibrates near an end of the range, where the reference
+stands up to 35 mV from its mid-code level, and 1 mV on the trim line moves the trim currents by
+about 0.9% (gm/ID of 8.9 /V for the diode's 4u by 1u at 0.64 V, slow_cold, in the characterizer
+record), or that reference by about 0.3 mV.
+
+The datasheet therefore requires rst_n to be released at least 400 ns after vdd, vref and ibias
+have reached their values. The circuit is unchanged, and the macro and offset benches start from
+the operating point, where the lines have settled, so they keep their sequence.

@@ -185,4 +185,10 @@ the test or run that covers it.
        34). Worst residual over 20 samples 2.07 to 3.75 mV at the five corners; the fast corners
        still miss by up to 0.75 mV, because the capacitor does not follow the stack-top channels.
      - residual_offset
+   * - R15
+     - At slow_cold sae first fires 143 ns after power-up, so an earlier calibration ends at
+       code 0, yet cal_done rises as usual.
+     - breaks rows
+     - rst_n released at least 400 ns after power-up (datasheet section 6).
+     - design notes 48
 
