@@ -702,9 +702,9 @@ search delay that holds for it, so a longer route needs a buffer beside the macr
 No document said how long after power-up rst_n may be released. The lines vbp and vbpt share the
 10 uA diode of bias_mirror, and their decoupling capacitors go to vdd, so at power-up they come up
 with vdd. ibias alone then pulls them down to their level, after which they settle with a time
-constant of 50 to 70 ns. Until then the replica's detector and the trim sources have too little
-bias. tcam_cal counts cycles and cannot see this, so cal_done rises after 8 cycles whatever the
-codes.
+constant of 50 to 70 ns (the estimate beside bias_mirror's devices). Until then the replica's
+detector and the trim sources have too little bias. tcam_cal counts cycles and cannot see this, so
+cal_done rises after 8 cycles whatever the codes.
 
 One start-up run at slow_cold showed it: a copy of the macro bench on 18200e7 with vdd, vref and
 ibias ramped from zero in 10 ns, no initial condition and no mismatch, the first rising clock edge
@@ -728,9 +728,10 @@ of vbp 385 ns after it, and both were within 5 mV from 300 ns. Each line also mo
 4 mV within a cycle once settled, as the latches fire. Without mismatch every word calibrates near
 mid-code, where the trim currents carry little weight, so the codes were right from the release at
 207.5 ns. A word with a large offset calibrates near an end of the range, where the reference
-stands up to 35 mV from its mid-code level, and 1 mV on the trim line moves the trim currents by
-about 0.9% (gm/ID of 8.9 /V for the diode's 4u by 1u at 0.64 V, slow_cold, in the characterizer
-record), or that reference by about 0.3 mV.
+stands up to 35 mV from its mid-code level (trim transfer record at slow_cold, datasheet section
+8.2), and 1 mV on the trim line moves the trim currents by about 0.9% (gm/ID of 8.9 /V for the
+diode's 4u by 1u at 0.64 V, slow_cold, in the characterizer record), or that reference by about
+0.3 mV.
 
 The datasheet therefore requires rst_n to be released at least 400 ns after vdd, vref and ibias
 have reached their values. The circuit is unchanged, and the macro and offset benches start from
